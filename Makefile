@@ -1,0 +1,54 @@
+# blongm build. `make` builds the SPICE netlists of the leaf cells from their xschem
+# schematics; the netlists are build products and are not committed.
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ota gmneg cgmref rnet cfb
+NETLISTS := $(patsubst %,build/sch/%.spice,$(CELLS))
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all setup netlists typical test blocks signoff clean
+all: netlists
+netlists: $(NETLISTS)
+
+# Python packages the product code and its tests import.
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# The main job: the whole amplifier on transistors at the typical corner, each
+# bench printing its figures (trim code, gain errors, bandwidth, noise, power).
+typical: setup netlists
+	@for b in func ac thd noise power pm; do \
+	  signoff sim signoff/blongm.toml $$b --corner $(CORNER) --samples 0 \
+	    --at temp=27 --at vdd=0.6 || exit 1; done
+
+# The tests of the product code (the command .ci/run calls).
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+
+# Block benches at tt, ss_cold and ff_hot, every one run even when another fails;
+# build/blocks.txt keeps what they printed (the results in docs/review.md come from it).
+blocks: netlists
+	@{ status=0; for cfg in benches/blocks/*.toml; do \
+	  for b in $$($(PYTHON) -c "import sys, tomllib; \
+	      print(*[b['name'] for b in tomllib.load(open(sys.argv[1], 'rb'))['bench']])" $$cfg); do \
+	    signoff sim $$cfg $$b || status=1; done; done; exit $$status; } 2>&1 | tee build/blocks.txt; \
+	  exit $${PIPESTATUS[0]}
+
+# The whole sign-off, every configuration in signoff/ (minutes: run it in the background).
+signoff: setup netlists
+	@for cfg in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$cfg || exit 1; done
+
+# xschem in batch: -n netlist, -s SPICE, -q quit, -x no X; top_is_subckt makes the
+# schematic a .subckt with its pins as ports, in the order the pins stand in the file.
+build/sch/%.spice: xschem/%.sch
+	@mkdir -p build/sch $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/sch $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,443 @@
+"""Command benches of the whole amplifier: `python3 -m blongm.bench NAME`.
+
+signoff runs each once for every corner, at-point and mismatch sample, with
+SIGNOFF_HEADER (models, seed, temperature, vdd), SIGNOFF_NETLIST (the leaf
+cells) and SIGNOFF_DIR set. Each bench writes one deck there that includes the
+header, the cells and the hand-written top (netlist/blongm.spice, or a copy of
+it cut for a loop-gain probe), loads it once into one ngspice image, runs the
+production trim at 27 C and 0.6 V (blongm.trim), holds the code, moves to the
+run's temperature and supply, measures, and prints `name = number` lines.
+Sources and temperature change by `alter` and `option temp`, never by a
+re-parse, so one run is one die (review R9). Any failure exits non-zero.
+
+The test bench around the amplifier: a differential EMF around vcm through
+2 kOhm per side, 2 pF on each output, controls driven through 1 kOhm.
+"""
+import os
+import sys
+import traceback
+
+import numpy as np
+
+from . import MeasurementError, margin, measure, netlist, trim
+from .spice import Ngspice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "netlist", "blongm.spice")
+DUT = "xdut vdd 0 inp inn outp outn vcm g0 g1 g2 t0 t1 t2 t3 blongm"
+
+SETTINGS = {0: (0, 0, 0), 6: (1, 0, 0), 12: (1, 1, 0), 18: (1, 1, 1)}   # g0 g1 g2
+RATIO = {0: 1.0, 6: 2.0, 12: 4.0, 18: 8.0}
+TRIM_TEMP, TRIM_VDD = 27.0, 0.6
+F_GAIN = 1e3                      # the trim's and the gain error's frequency
+EMF_THD = 0.300 / 2 / 8           # peak differential EMF for 300 mVpp out at 18 dB
+F_TONE = 10e3
+
+# Inner nets that the start-up bench watches: every bias of every block (the output
+# common mode is added to them).
+BIASES = ("vcm", "xdut.ib_ota", "xdut.ib_gm",                 # cgmref's outputs
+          "xdut.xref.a", "xdut.xref.b", "xdut.xref.c",        # its constant-gm core
+          "xdut.xota.vbp", "xdut.xota.vbn", "xdut.xota.eb",   # CMFB and NMOS bulk
+          "xdut.xgm.vtail", "xdut.xgm.vbl", "xdut.xgm.csr")   # replica and load bias
+# Internal loops for the loop bench: (name, subcircuit, net, terminals moved by the
+# cut, which side they form): see blongm.netlist.cut_net.
+LOOPS = (
+    # CMFB: the error amplifier's output stage drives the inverters' PMOS n-well vbp
+    ("cmfb", "ota", "vbp", ["xmep2", "xme2a", "xme2b"], "a"),
+    # the OTA's NMOS bulk: the replica's own bulk terminal is the loop's input
+    ("ota_vbn", "ota", "vbn", ["xmr:4"], "b"),
+    # gmneg's replica: vtail (replica drain) drives the replica's own tail gate
+    ("gmneg_replica", "gmneg", "vtail", ["xmrt:2"], "b"),
+)
+
+
+class Bench:
+    """One run: the deck, the ngspice image and the printed figures."""
+
+    def __init__(self, name, top_text=None, vdd_wave=None, emf_wave="", g_waves=None):
+        self.name = name
+        self.dir = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+        header = os.environ.get("SIGNOFF_HEADER")
+        cells = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not cells:
+            raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
+                                   "(run through signoff)")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not (np.isfinite(self.vdd) and np.isfinite(self.temp)):
+            raise MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+        self.cells_path = cells
+        top = os.path.join(self.dir, "top.spice")
+        with open(top, "w") as fh:
+            fh.write(top_text if top_text is not None else open(TOP).read())
+        g_waves = g_waves or {}
+        v = self.vdd
+        lines = [f"* blongm bench {name}, written by blongm.bench for one run",
+                 f".include {header}", f".include {cells}", f".include {top}", DUT,
+                 f"vdd vdd 0 dc {v} {vdd_wave or ''}"]
+        for i, ctl in enumerate(("g0", "g1", "g2", "t0", "t1", "t2", "t3")):
+            lines.append(f"v{ctl} {ctl}s 0 dc 0 {g_waves.get(ctl, '')}")
+            lines.append(f"r{ctl} {ctl}s {ctl} 1k")
+        lines += ["ecm cm 0 vcm 0 1",
+                  f"vdiff dm 0 dc 0 ac 1 {emf_wave}",
+                  "esp sp cm dm 0 0.5", "esn sn cm dm 0 -0.5",
+                  "rsp sp inp 2k", "rsn sn inn 2k",
+                  "clp outp 0 2p", "cln outn 0 2p", ".end"]
+        self.deck = os.path.join(self.dir, f"{name}.sp")
+        with open(self.deck, "w") as fh:
+            fh.write("\n".join(lines) + "\n")
+        self.log = open(os.path.join(self.dir, f"{name}.ngspice.log"), "w")
+        self.sp = Ngspice(log=self.log)
+        self.sp.load(self.deck)
+        self.code = None
+
+    # ---- controls ---------------------------------------------------------
+    def supply(self, vdd):
+        self.sp.alter("vdd", vdd)
+        self._vnow = vdd
+        for ctl, val in self._levels.items():
+            self.sp.alter(f"v{ctl}", val * vdd)
+
+    def controls(self, setting, code):
+        bits = dict(zip(("g0", "g1", "g2"), SETTINGS[setting]))
+        bits.update({f"t{i}": (code >> i) & 1 for i in range(4)})
+        self._levels = bits
+        for ctl, val in bits.items():
+            self.sp.alter(f"v{ctl}", val * self._vnow)
+
+    def at_run_point(self):
+        self.sp.temp(self.temp)
+        self.supply(self.vdd)
+
+    # ---- measurements -----------------------------------------------------
+    def gain_1k(self):
+        self.sp.cmd(f"ac lin 1 {F_GAIN} {F_GAIN}")
+        h = self.sp.vec("v(outp)")[0] - self.sp.vec("v(outn)")[0]
+        return abs(h)
+
+    def trim(self):
+        """Production trim at 27 C, 0.6 V, 18 dB; holds the code it picks."""
+        self._vnow = TRIM_VDD
+        self._levels = {}
+        self.sp.temp(TRIM_TEMP)
+        self.supply(TRIM_VDD)
+
+        seen = []
+
+        def measure_code(code):
+            self.controls(18, code)
+            gain = self.gain_1k()
+            seen.append((code, gain))
+            return gain
+        try:
+            code, err, table = trim.run(measure_code)
+        finally:
+            print("# trim sweep (code: gain at 1 kHz, 18 dB): " +
+                  ", ".join(f"{c}: {g:.4f}" for c, g in seen), flush=True)
+        self.code = code
+        self.table = table
+        self.controls(18, code)
+        self.out("trim_code", code)
+        return code
+
+    def out(self, name, value):
+        value = float(value)
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}", flush=True)
+
+    def tran(self, step, stop, start=0.0):
+        self.sp.cmd(f"tran {step} {stop} {start}")
+        return self.sp.vec("time").real
+
+
+# ---- the benches -------------------------------------------------------------
+
+def bench_ac():
+    b = Bench("ac")
+    b.trim()
+    b.at_run_point()
+    b.controls(18, 8)
+    b.out("gain_err_untrimmed_pct", (b.gain_1k() / 8 - 1) * 100)
+    b.controls(18, b.code)
+    b.out("gain_err_pct", (b.gain_1k() / 8 - 1) * 100)
+    # the virtual ground's DC common mode against vcm (second review, case 1)
+    b.sp.cmd("op")
+    v = {n: b.sp.vec(n).real[0] for n in ("xdut.xp", "xdut.xn", "vcm")}
+    b.out("vx_err_mv", ((v["xdut.xp"] + v["xdut.xn"]) / 2 - v["vcm"]) * 1e3)
+    b.sp.cmd("ac dec 40 100 100meg")
+    f = b.sp.vec("frequency").real
+    h = b.sp.vec("v(outp)") - b.sp.vec("v(outn)")
+    b.out("bw_khz", measure.bandwidth(f, h) / 1e3)
+
+
+def bench_thd():
+    b = Bench("thd", emf_wave=f"sin(0 {EMF_THD} {F_TONE})")
+    b.trim()
+    b.at_run_point()
+    t = b.tran(0.25e-6, 400e-6)
+    y = b.sp.vec("v(outp)") - b.sp.vec("v(outn)")
+    amp = measure.harmonics(t, y, F_TONE, 200e-6, periods=2)[0]
+    b.out("out_vpp_diff", 2 * amp)
+    b.out("thd_db", measure.thd_db(t, y, F_TONE, 200e-6, periods=2))
+
+
+def bench_noise():
+    b = Bench("noise")
+    b.trim()
+    b.at_run_point()
+    b.sp.cmd("noise v(outp,outn) vdiff dec 20 1k 100k 1")
+    b.sp.setplot_with("inoise_total")
+    total = b.sp.vec("inoise_total")[0]
+    b.out("vn_uvrms", abs(total) * 1e6)
+    _print_noise_contributors(b)
+
+
+def _print_noise_contributors(b):
+    """Each device's integrated input-referred noise, largest first (comment lines)."""
+    rows = []
+    for line in b.sp.cmd("print all", check=False):
+        if "=" not in line:
+            continue
+        k, v = (x.strip() for x in line.split("=", 1))
+        if not k.startswith("inoise_total_") or k.endswith(("_thermal", "_1overf")) \
+                or "_total_" in k[len("inoise_total_"):]:
+            continue
+        try:
+            rows.append((float(v.split(",")[0]), k[len("inoise_total_"):]))
+        except ValueError:
+            continue
+    rows.sort(reverse=True)
+    with open(os.path.join(b.dir, "noise_contributors.txt"), "w") as fh:
+        for v, k in rows:
+            fh.write(f"{k} {v * 1e6:.4g} uVrms\n")
+    for v, k in rows[:8]:
+        print(f"# noise of {k}: {v * 1e6:.3g} uVrms input-referred", flush=True)
+
+
+def bench_power():
+    b = Bench("power")
+    b.trim()
+    b.at_run_point()
+    worst = 0.0
+    for setting in SETTINGS:
+        b.controls(setting, b.code)
+        t = b.tran(0.2e-6, 60e-6)
+        i = -b.sp.vec("i(vdd)").real
+        keep = t >= 40e-6
+        p = b.vdd * np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * 1e6
+        b.out(f"power_{setting}db_uw", p)
+        worst = max(worst, p)
+    b.out("power_uw", worst)
+
+
+def cut_outputs():
+    """The top with the OTA's outputs cut for a differential loop probe."""
+    text = open(TOP).read()
+    for out, tag in (("outp", "pp"), ("outn", "pn")):
+        text, _ = netlist.cut_net(text, "blongm", out, ["xota"], tag)
+    return text
+
+
+def loop_gain_dm(b, f_lo=1.0, f_hi=1e9, common=False):
+    """Loop gain at the OTA's outputs (double injection): differential, or with
+    common=True the common-mode loop (CMFB and the inverters through R_F)."""
+    sp = b.sp
+    sign = 1 if common else -1
+    sp.cmd("alter vdiff acmag=0")          # the probe alone excites the loop
+    runs = []
+    for vac, iac in ((1, 0), (0, 1)):
+        for tag, phase in (("pp", 0), ("pn", 0 if common else 180)):
+            sp.cmd(f"alter @v.xdut.v{tag}[acmag]={vac}")
+            sp.cmd(f"alter @v.xdut.v{tag}[acphase]={phase}")
+            sp.cmd(f"alter @i.xdut.i{tag}[acmag]={iac}")
+            sp.cmd(f"alter @i.xdut.i{tag}[acphase]={phase}")
+        sp.cmd(f"ac dec 20 {f_lo} {f_hi}")
+        runs.append({
+            "va": (sp.vec("v(xdut.outp_ppa)") + sign * sp.vec("v(xdut.outn_pna)")) / 2,
+            "vb": (sp.vec("v(outp)") + sign * sp.vec("v(outn)")) / 2,
+            "ip": (sp.vec("i(v.xdut.vpp)") + sign * sp.vec("i(v.xdut.vpn)")) / 2})
+    for tag in ("pp", "pn"):
+        sp.cmd(f"alter @i.xdut.i{tag}[acmag]=0")
+    sp.cmd("alter vdiff acmag=1")
+    f = sp.vec("frequency").real
+    return f, margin.double_injection(runs[0]["va"], runs[0]["vb"], runs[1]["ip"])
+
+
+def kicked_latch(b):
+    """True if the amplifier, kicked by the EMF pulse, stays away from balance."""
+    t = b.tran(0.1e-6, 40e-6)
+    d = b.sp.vec("v(outp)") - b.sp.vec("v(outn)")
+    tail = d[t >= 36e-6]
+    return bool(np.max(np.abs(tail)) > 0.1)
+
+
+def bench_pm():
+    b = Bench("pm", top_text=cut_outputs(),
+              emf_wave="pulse(0 0.02 1u 50n 50n 4u 1)")
+    code = b.trim()
+    b.at_run_point()
+    worst, latched = None, 0
+    for setting in SETTINGS:
+        for c in range(16):
+            b.controls(setting, c)
+            if abs(c - code) <= 1:
+                f, loop = loop_gain_dm(b)
+                np.savetxt(os.path.join(b.dir, f"loop_{setting}db_code{c}.csv"),
+                           np.column_stack([f, loop.real, loop.imag]), delimiter=",",
+                           header="f_hz,re,im", comments="")
+                r = margin.phase_margin(f, loop)
+                print(f"# pm {setting} dB code {c}: {r['pm_deg']:.1f} deg at "
+                      f"{r['f_c'] / 1e3:.1f} kHz, rhp poles {r['rhp_poles']}, "
+                      f"ccw {r['n_ccw']}", flush=True)
+                worst = r["pm_deg"] if worst is None else min(worst, r["pm_deg"])
+                if kicked_latch(b):
+                    print(f"# kicked transient latched at {setting} dB code {c}", flush=True)
+                    worst = min(worst, -180.0)
+            elif kicked_latch(b):
+                latched += 1
+                print(f"# latched: {setting} dB code {c}", flush=True)
+    b.out("pm_deg", worst)
+    b.out("latched_codes", latched)
+
+
+def bench_startup():
+    ramp = 10e-6
+    b = Bench("startup", vdd_wave=f"pwl(0 0 {ramp} {os.environ.get('SIGNOFF_VDD')})")
+    b.trim()
+    b.at_run_point()
+    t = b.tran(0.05e-6, 150e-6)
+    worst = 0.0
+    sigs = {n: b.sp.vec(f"v({n})").real for n in BIASES}
+    sigs["output_cm"] = (b.sp.vec("v(outp)").real + b.sp.vec("v(outn)").real) / 2
+    for n, y in sigs.items():
+        ts = measure.settle_time(t, y, tol=0.02, t0=0.0, hold=20e-6)
+        print(f"# {n} settles at {ts * 1e6:.2f} us to {y[-1]:.4f} V", flush=True)
+        worst = max(worst, ts)
+    b.out("settle_us", worst * 1e6)
+
+
+def bench_fbb():
+    b = Bench("fbb")
+    b.trim()
+    b.at_run_point()
+    text = open(b.cells_path).read() + open(TOP).read()
+    devs = netlist.transistors(text, DUT)
+    worst, where = -1.0, ""
+    for setting in SETTINGS:
+        for c in range(16):
+            b.controls(setting, c)
+            b.tran(0.5e-6, 20e-6)
+            volt = {}
+
+            def v(net):
+                if net == "0":
+                    return 0.0
+                if net not in volt:
+                    volt[net] = b.sp.vec(net).real[-1]
+                return volt[net]
+            for path, kind, n in devs:
+                vb = v(n["b"])
+                if kind == "n":
+                    fb = max(vb - v(n["s"]), vb - v(n["d"]))
+                else:
+                    fb = max(v(n["s"]) - vb, v(n["d"]) - vb)
+                if fb > worst:
+                    worst, where = fb, f"{path} at {setting} dB code {c}"
+    print(f"# largest forward bias: {where}", flush=True)
+    b.out("fbb_max_mv", worst * 1e3)
+
+
+INSTANCES = {"ota": "xdut.xota", "gmneg": "xdut.xgm", "cgmref": "xdut.xref", "rnet": "xdut.xr"}
+
+
+def bench_stab():
+    """Loop gain of every internal loop, each cut by a double-injection probe."""
+    if not LOOPS:
+        raise MeasurementError("no internal loops are listed in blongm.bench.LOOPS")
+    cut = open(os.environ["SIGNOFF_NETLIST"]).read()
+    probes = []
+    for i, (name, sub, net, move, side) in enumerate(LOOPS):
+        cut, (a, b) = netlist.cut_net(cut, sub, net, move, f"l{i}", side)
+        probes.append((name, INSTANCES[sub], f"l{i}", a, b))
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cells_cut.spice")
+    with open(path, "w") as fh:
+        fh.write(cut)
+    os.environ["SIGNOFF_NETLIST"] = path
+    b = Bench("stab", top_text=cut_outputs())
+    b.trim()
+    b.at_run_point()
+    worst = None
+    b.sp.cmd("alter vdiff acmag=0")          # the probes alone excite the loops
+    for setting in (0, 18):
+        b.controls(setting, b.code)
+        for name, inst, tag, na, nb in probes:
+            runs = []
+            for vac, iac in ((1, 0), (0, 1)):
+                b.sp.cmd(f"alter @v.{inst}.v{tag}[acmag]={vac}")
+                b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]={iac}")
+                b.sp.cmd("ac dec 20 0.1 1g")
+                runs.append((b.sp.vec(f"v({inst}.{na})"), b.sp.vec(f"v({inst}.{nb})"),
+                             b.sp.vec(f"i(v.{inst}.v{tag})")))
+            b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]=0")
+            f = b.sp.vec("frequency").real
+            loop = margin.double_injection(runs[0][0], runs[0][1], runs[1][2])
+            r = margin.phase_margin(f, loop)
+            print(f"# loop {name} at {setting} dB: L(0) = {loop[0].real:.3g}, "
+                  f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
+            worst = r["pm_deg"] if worst is None else min(worst, r["pm_deg"])
+        f, loop = loop_gain_dm(b, 0.1, 1e9, common=True)
+        r = margin.phase_margin(f, loop)
+        print(f"# loop output common mode at {setting} dB: L(0) = {loop[0].real:.3g}, "
+              f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
+        worst = min(worst, r["pm_deg"])
+    b.out("loop_pm_min_deg", worst)
+
+
+def bench_func():
+    """Whole circuit from a supply ramp, stepped 0, 6, 12, 18 dB, 10 kHz tone."""
+    v = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    win = 250e-6
+    edge = 0.1e-6
+    waves = {}
+    for k, ctl in enumerate(("g0", "g1", "g2")):
+        t_on = (k + 1) * win
+        waves[ctl] = f"pwl(0 0 {t_on} 0 {t_on + edge} {v})"
+    b = Bench("func", vdd_wave=f"pwl(0 0 10u {v})",
+              emf_wave=f"sin(0 {EMF_THD} {F_TONE})", g_waves=waves)
+    b.trim()
+    b.at_run_point()
+    t = b.tran(0.5e-6, 4 * win)
+    y = b.sp.vec("v(outp)") - b.sp.vec("v(outn)")
+    x = b.sp.vec("v(dm)")
+    worst = 0.0
+    for k, setting in enumerate(SETTINGS):
+        start = k * win + 50e-6
+        g = measure.tone(t, y, F_TONE, start) / measure.tone(t, x, F_TONE, start)
+        err = (abs(g) / RATIO[setting] - 1) * 100
+        b.out(f"gain_err_{setting}db_pct", err)
+        if abs(err) > abs(worst):
+            worst = err
+    b.out("gain_err_worst_pct", worst)
+
+
+BENCHES = {"ac": bench_ac, "thd": bench_thd, "noise": bench_noise, "power": bench_power,
+           "pm": bench_pm, "startup": bench_startup, "fbb": bench_fbb, "stab": bench_stab,
+           "func": bench_func}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m blongm.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except Exception:              # any failure voids the run: a check that can't run fails
+        traceback.print_exc()
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+"""Reading and editing SPICE netlists for the benches.
+
+Two uses: listing every transistor of the flattened amplifier with the nets
+on its terminals (the forward-body-bias bench), and cutting one net of one
+subcircuit to insert a loop-gain probe (the loop benches). Edits are made on
+a copy that the bench simulates; the product's netlists are never changed.
+"""
+import re
+
+from . import MeasurementError
+
+MOS_MODELS = re.compile(r"^sky130_fd_pr__([np])fet_\w+$")
+
+
+def logical_lines(text):
+    """Lines with continuations joined, comments and blank lines dropped, lower case."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = line.split(";")[0].split("$ ")[0].rstrip()
+        if line.startswith("+"):
+            if not out:
+                raise MeasurementError("netlist starts with a continuation line")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return [l.lower() for l in out]
+
+
+def parse(text):
+    """{subckt: (ports, [instance lines])} and the top-level lines."""
+    subckts, top, cur = {}, [], None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if cur is not None:
+                raise MeasurementError(f"nested .subckt {words[1]}")
+            ports = [w for w in words[2:] if "=" not in w]
+            cur = words[1]
+            subckts[cur] = (ports, [])
+        elif words[0] == ".ends":
+            if cur is None:
+                raise MeasurementError(".ends without .subckt")
+            cur = None
+        elif cur is not None:
+            subckts[cur][1].append(line)
+        else:
+            top.append(line)
+    if cur is not None:
+        raise MeasurementError(f".subckt {cur} has no .ends")
+    return subckts, top
+
+
+def instance(line):
+    """(name, nets, subckt or model) of an X instance line."""
+    words = [w for w in re.sub(r"\s*=\s*", "=", line).split()]
+    plain = []
+    for w in words[1:]:
+        if "=" in w:
+            break
+        plain.append(w)
+    if len(plain) < 2:
+        raise MeasurementError(f"garbled instance: {line}")
+    return words[0], plain[:-1], plain[-1]
+
+
+def transistors(text, top_line):
+    """Every kit MOSFET under the instance `top_line`, flattened.
+
+    Returns [(path, 'n' or 'p', {'d','g','s','b': net})], nets named as ngspice
+    names them (xdut.xota.net; ports resolve to the parent's nets; 0 is ground).
+    """
+    subckts, _ = parse(text)
+    found = []
+
+    def walk(line, prefix, netmap):
+        name, nets, sub = instance(line)
+        path = f"{prefix}{name}"
+        m = MOS_MODELS.match(sub)
+        if m:
+            if len(nets) != 4:
+                raise MeasurementError(f"{path}: a MOSFET with {len(nets)} terminals")
+            g = [netmap(n) for n in nets]
+            found.append((path, m.group(1), dict(zip("dgsb", g))))
+            return
+        if sub not in subckts:
+            if sub.startswith("sky130_fd_pr__"):
+                return              # a kit resistor or capacitor
+            raise MeasurementError(f"{path}: unknown subcircuit {sub}")
+        ports, body = subckts[sub]
+        if len(ports) != len(nets):
+            raise MeasurementError(f"{path}: {len(nets)} nets for {len(ports)} ports of {sub}")
+        outer = dict(zip(ports, [netmap(n) for n in nets]))
+
+        def inner(n, outer=outer, path=path):
+            if n in outer:
+                return outer[n]
+            return "0" if n in ("0", "gnd") else f"{path}.{n}"
+        for l in body:
+            if l.startswith("x"):
+                walk(l, f"{path}.", inner)
+
+    walk(top_line.lower(), "", lambda n: n)
+    if not found:
+        raise MeasurementError("no transistors found")
+    return found
+
+
+def cut_net(text, subckt, net, move, tag, side="a"):
+    """Copy of `text` with `net` of `subckt` cut for a loop-gain probe.
+
+    `move` names the terminals that leave the net: an instance name (all its
+    terminals on the net) or NAME:K (its K-th node only, 1-based). With side "a"
+    they form the driving side, on net `<net>_<tag>a`, and the rest stay on `net`
+    as the load side; with side "b" they form the load side, on `<net>_<tag>b`,
+    and the rest stay as the driving side. A series voltage source v<tag> from
+    the driving to the load side and a current source i<tag> into the load side,
+    both AC 0, are added inside the subcircuit. Returns the new text and the
+    names of the two sides (a, b).
+    """
+    subckt, net = subckt.lower(), net.lower()
+    if side not in ("a", "b"):
+        raise MeasurementError("side must be a or b")
+    wanted = {}
+    for m in move:
+        name, _, k = m.lower().partition(":")
+        if k and not k.isdigit():
+            raise MeasurementError(f"garbled terminal {m}")
+        wanted.setdefault(name, set()).add(int(k) if k else None)
+    new = f"{net}_{tag}{side}"
+    a, b = (new, net) if side == "a" else (net, new)
+    out, inside, seen, moved = [], False, False, set()
+    for line in logical_lines(text):
+        line = re.sub(r"\s*=\s*", "=", line)
+        words = line.split()
+        if words[0] == ".subckt" and words[1] == subckt:
+            inside, seen = True, True
+            out.append(line)
+            continue
+        if inside and words[0] == ".ends":
+            out.append(f"v{tag} {a} {b} dc 0 ac 0")
+            out.append(f"i{tag} 0 {b} dc 0 ac 0")
+            inside = False
+        if inside and words[0] in wanted:
+            name, nets, _ = instance(line) if words[0].startswith("x") else \
+                (words[0], words[1:3], None)
+            which = wanted[name]
+            for k in which:
+                if k is not None and (k > len(nets) or nets[k - 1] != net):
+                    raise MeasurementError(f"{name} node {k} is not on net {net}")
+            if net not in nets:
+                raise MeasurementError(f"{name} is not on net {net}")
+            head = len(nets) + 1
+            nodes = [new if (w == net and (None in which or i + 1 in which)) else w
+                     for i, w in enumerate(words[1:head])]
+            words = [words[0]] + nodes + words[head:]
+            moved.add(name)
+            line = " ".join(words)
+        out.append(line)
+    if not seen:
+        raise MeasurementError(f"no subcircuit {subckt}")
+    if moved != set(wanted):
+        raise MeasurementError(f"not found in {subckt}: {sorted(set(wanted) - moved)}")
+    return "\n".join(out) + "\n", (a, b)
