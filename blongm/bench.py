@@ -219,7 +219,7 @@ def bench_power():
     b = Bench("power")
     b.trim()
     b.at_run_point()
-    worst = 0.0
+    powers = []
     for setting in SETTINGS:
         b.controls(setting, b.code)
         t = b.tran(0.2e-6, 60e-6)
@@ -227,8 +227,8 @@ def bench_power():
         keep = t >= 40e-6
         p = b.vdd * np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * 1e6
         b.out(f"power_{setting}db_uw", p)
-        worst = max(worst, p)
-    b.out("power_uw", worst)
+        powers.append(p)
+    b.out("power_uw", measure.extreme(powers, "max")[1])
 
 
 def cut_outputs():
@@ -277,7 +277,7 @@ def bench_pm():
               emf_wave="pulse(0 0.02 1u 50n 50n 4u 1)")
     code = b.trim()
     b.at_run_point()
-    worst, latched = None, 0
+    margins, latched = [], 0
     for setting in SETTINGS:
         for c in range(16):
             b.controls(setting, c)
@@ -290,14 +290,14 @@ def bench_pm():
                 print(f"# pm {setting} dB code {c}: {r['pm_deg']:.1f} deg at "
                       f"{r['f_c'] / 1e3:.1f} kHz, rhp poles {r['rhp_poles']}, "
                       f"ccw {r['n_ccw']}", flush=True)
-                worst = r["pm_deg"] if worst is None else min(worst, r["pm_deg"])
+                margins.append(r["pm_deg"])
                 if kicked_latch(b):
                     print(f"# kicked transient latched at {setting} dB code {c}", flush=True)
-                    worst = min(worst, -180.0)
+                    margins.append(-180.0)
             elif kicked_latch(b):
                 latched += 1
                 print(f"# latched: {setting} dB code {c}", flush=True)
-    b.out("pm_deg", worst)
+    b.out("pm_deg", measure.extreme(margins, "min")[1])
     b.out("latched_codes", latched)
 
 
@@ -307,14 +307,14 @@ def bench_startup():
     b.trim()
     b.at_run_point()
     t = b.tran(0.05e-6, 150e-6)
-    worst = 0.0
+    times = []
     sigs = {n: b.sp.vec(f"v({n})").real for n in BIASES}
     sigs["output_cm"] = (b.sp.vec("v(outp)").real + b.sp.vec("v(outn)").real) / 2
     for n, y in sigs.items():
         ts = measure.settle_time(t, y, tol=0.02, t0=0.0, hold=20e-6)
         print(f"# {n} settles at {ts * 1e6:.2f} us to {y[-1]:.4f} V", flush=True)
-        worst = max(worst, ts)
-    b.out("settle_us", worst * 1e6)
+        times.append(ts)
+    b.out("settle_us", measure.extreme(times, "max")[1] * 1e6)
 
 
 def bench_fbb():
@@ -323,7 +323,7 @@ def bench_fbb():
     b.at_run_point()
     text = open(b.cells_path).read() + open(TOP).read()
     devs = netlist.transistors(text, DUT)
-    worst, where = -1.0, ""
+    biases, where = [], []
     for setting in SETTINGS:
         for c in range(16):
             b.controls(setting, c)
@@ -338,13 +338,15 @@ def bench_fbb():
                 return volt[net]
             for path, kind, n in devs:
                 vb = v(n["b"])
+                # forward bias of the source and the drain junction, the larger
                 if kind == "n":
-                    fb = max(vb - v(n["s"]), vb - v(n["d"]))
+                    fb = [vb - v(n["s"]), vb - v(n["d"])]
                 else:
-                    fb = max(v(n["s"]) - vb, v(n["d"]) - vb)
-                if fb > worst:
-                    worst, where = fb, f"{path} at {setting} dB code {c}"
-    print(f"# largest forward bias: {where}", flush=True)
+                    fb = [v(n["s"]) - vb, v(n["d"]) - vb]
+                biases.append(measure.extreme(fb, "max")[1])
+                where.append(f"{path} at {setting} dB code {c}")
+    i, worst = measure.extreme(biases, "max")
+    print(f"# largest forward bias: {where[i]}", flush=True)
     b.out("fbb_max_mv", worst * 1e3)
 
 
@@ -367,7 +369,7 @@ def bench_stab():
     b = Bench("stab", top_text=cut_outputs())
     b.trim()
     b.at_run_point()
-    worst = None
+    margins = []
     b.sp.cmd("alter vdiff acmag=0")          # the probes alone excite the loops
     for setting in (0, 18):
         b.controls(setting, b.code)
@@ -385,13 +387,13 @@ def bench_stab():
             r = margin.phase_margin(f, loop)
             print(f"# loop {name} at {setting} dB: L(0) = {loop[0].real:.3g}, "
                   f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
-            worst = r["pm_deg"] if worst is None else min(worst, r["pm_deg"])
+            margins.append(r["pm_deg"])
         f, loop = loop_gain_dm(b, 0.1, 1e9, common=True)
         r = margin.phase_margin(f, loop)
         print(f"# loop output common mode at {setting} dB: L(0) = {loop[0].real:.3g}, "
               f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
-        worst = min(worst, r["pm_deg"])
-    b.out("loop_pm_min_deg", worst)
+        margins.append(r["pm_deg"])
+    b.out("loop_pm_min_deg", measure.extreme(margins, "min")[1])
 
 
 def bench_func():
@@ -410,15 +412,14 @@ def bench_func():
     t = b.tran(0.5e-6, 4 * win)
     y = b.sp.vec("v(outp)") - b.sp.vec("v(outn)")
     x = b.sp.vec("v(dm)")
-    worst = 0.0
+    errors = []
     for k, setting in enumerate(SETTINGS):
         start = k * win + 50e-6
         g = measure.tone(t, y, F_TONE, start) / measure.tone(t, x, F_TONE, start)
         err = (abs(g) / RATIO[setting] - 1) * 100
         b.out(f"gain_err_{setting}db_pct", err)
-        if abs(err) > abs(worst):
-            worst = err
-    b.out("gain_err_worst_pct", worst)
+        errors.append(err)
+    b.out("gain_err_worst_pct", measure.extreme(errors, "abs")[1])
 
 
 BENCHES = {"ac": bench_ac, "thd": bench_thd, "noise": bench_noise, "power": bench_power,

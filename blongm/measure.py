@@ -129,3 +129,20 @@ def bandwidth(freq, h, ref=0):
     lf1, lf2 = np.log(f[i - 1]), np.log(f[i])
     m1, m2 = m[i - 1], m[i]
     return float(np.exp(lf1 + (m1 - level) / (m1 - m2) * (lf2 - lf1)))
+
+
+def extreme(values, kind):
+    """The worst of several figures: kind "max", "min", or "abs" (the signed value of
+    largest magnitude). Returns (index, value). Any non-finite value is an error, so
+    the answer cannot depend on the order the values come in."""
+    vals = [float(v) for v in values]
+    if not vals:
+        raise MeasurementError("no values to pick the worst from")
+    if not all(np.isfinite(vals)):
+        raise MeasurementError("a value to pick the worst from is not finite")
+    key = {"max": lambda i: vals[i], "min": lambda i: -vals[i],
+           "abs": lambda i: abs(vals[i])}.get(kind)
+    if key is None:
+        raise MeasurementError(f"unknown kind of worst {kind!r}")
+    best = max(range(len(vals)), key=key)
+    return best, vals[best]

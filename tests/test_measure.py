@@ -116,3 +116,22 @@ def test_bandwidth_rejects_garbled():
         measure.bandwidth(f, h)
     with pytest.raises(MeasurementError):
         measure.bandwidth(f[::-1], h[::-1])
+
+
+@pytest.mark.parametrize("kind,values,expect", [
+    ("abs", [-0.3, 0.2], -0.3), ("abs", [0.2, -0.3], -0.3),
+    ("abs", [0.3, -0.2], 0.3), ("abs", [-0.2, 0.3], 0.3),
+    ("max", [174.8, 260.8], 260.8), ("max", [260.8, 174.8], 260.8),
+    ("min", [91.3, 66.3], 66.3), ("min", [66.3, 91.3], 66.3),
+])
+def test_extreme_in_both_orders(kind, values, expect):
+    i, v = measure.extreme(values, kind)
+    assert v == expect and values[i] == expect
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [np.nan, 1.0], [np.inf]])
+def test_extreme_rejects_missing_or_garbled(values):
+    with pytest.raises(MeasurementError):
+        measure.extreme(values, "max")
+    with pytest.raises(MeasurementError):
+        measure.extreme([1.0], "median")
