@@ -221,3 +221,16 @@ C {lab_pin.sym} 1780 800 0 0 {name=l115 lab=vcm}
 C {lab_pin.sym} 1820 830 0 0 {name=l116 lab=vcm}
 C {lab_pin.sym} 1820 800 0 0 {name=l117 lab=vdd}
 T {1/22 of the OTA PMOS (210/1.25): about 40 nA at tt} 1840 750 0 0 0.2 0.2 {}
+C {capa.sym} 2400 0 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 2400 -30 0 0 {name=lw1 lab=a}
+C {lab_pin.sym} 2400 30 0 0 {name=lw2 lab=vss}
+C {capa.sym} 2600 0 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 2600 -30 0 0 {name=lw3 lab=b}
+C {lab_pin.sym} 2600 30 0 0 {name=lw4 lab=vss}
+C {capa.sym} 2800 0 0 0 {name=Cw3 m=1 value=5f}
+C {lab_pin.sym} 2800 -30 0 0 {name=lw5 lab=c}
+C {lab_pin.sym} 2800 30 0 0 {name=lw6 lab=vss}
+C {capa.sym} 3000 0 0 0 {name=Cw4 m=1 value=10f}
+C {lab_pin.sym} 3000 -30 0 0 {name=lw7 lab=vcm}
+C {lab_pin.sym} 3000 30 0 0 {name=lw8 lab=vss}
+T {estimated wire loads: 5 fF on the core nets a, b, c (short local routes), 10 fF on vcm (routed to ota and gmneg)} 2400 -90 0 0 0.2 0.2 {}
