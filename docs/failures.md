@@ -73,13 +73,16 @@ come from schematic simulations (ngspice, SKY130 models) of the bench named.
 3. **vx_err_mv read 4e-8 mV** (ac bench). Cause: it read the virtual ground's vectors of
    the last AC run, not the operating point. Fix: an operating point is run first.
 4. **The trimmed gain moves -9.3% to +2.6% over 0.55 to 0.65 V and 0 to 70 C at tt** (ac
-   bench; row gain_err_18db). Cause: I_B moves +-6.6% per 50 mV of supply (channel-length
-   modulation of cgmref's L = 0.5 um core and of the DAC's mirrors), and g_n with it;
-   S = 0.3 turns that into gain. Open (stage 2): cascoded or longer mirrors, and a core
-   whose drain voltages do not follow vdd.
+   bench; row gain_err_18db). Cause, as far as measured: I_B moves +-6.6% per 50 mV of
+   supply (92.3, 99.4, 105.6 nA at 0.55, 0.6, 0.65 V, whole circuit at tt) and the
+   transconductor's DM admittance at the virtual ground moves +-1.2 uS with it; S = 0.3
+   turns that into gain. Which devices make I_B follow the supply is not yet isolated
+   (suspects: cgmref's L = 0.5 um core and the mirrors, whose drain voltages follow vdd).
+   Open (stage 2).
 5. **Under mismatch, 14 of 16 samples report "trim out of range"** (ac bench, row
-   gain_err_18db_mismatch). Cause: cgmref's core devices are 1 um2 (W 2 um, L 0.5 um), so
-   I_B has a mismatch of about 10%; the trim moves the gain by only +-3.5% because S is
-   0.3 at tt (one sample spans 8.87 to 9.88 over the codes). Open (stage 2): larger core
+   gain_err_18db_mismatch). Cause: I_B alone varies by 15.9% (one sigma; 44 to 144 nA over
+   300 samples of the cgmref_op block bench at tt), most likely from cgmref's 1 um2 core
+   devices (W 2 um, L 0.5 um); the trim moves the gain by only +-3.5% because S is 0.3 at
+   tt (one sample spans 8.87 to 9.88 over the codes). Open (stage 2): larger core
    devices at the same current density as the pair, and the range checked against the
    mismatch spread (review R3).

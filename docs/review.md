@@ -19,7 +19,7 @@ Runs named:
 |---|---|---|---|---|
 | R1 | pfet_01v8_lvt spread exceeds what forward body bias can absorb | make blocks: ota_op, ota_ac, gmneg_op, gmneg_gn at the three corners; rows fbb_max, loops, gain_err_18db (signoff run) | vcm now follows the OTA inverter's zero-bias trip point (cgmref's replica is a 1/22 copy of it): 286, 231, 338 mV. OTA: tt 4.87 uA, gm 106 uS, bulks at 166/173 mV FBB; ss_cold both bulk loops clamp (vbn 0.276 V, PMOS FBB 0.248 V), current 0.61 uA, gm 11.7 uS; ff_hot both bulks at zero bias, 36 uA, output CM 65 mV high. gmneg: ff_hot g_n = -15.6 uS (the pair falls into triode), ss_cold 9.33 of 11.25 uS. fbb_max: tt 175 mV, ss_cold 261 mV. | open (stage 2) |
 | R2 | the OTA's gain floor makes S too large | make blocks: ota_ac prints A0, gm and S | tt A0 35.0 dB, gm 106 uS, S 0.27; ss_cold A0 35.0 dB, gm 11.7 uS, S 1.13 (budget 1.0); ff_hot A0 34.2 dB, S 0.19 | open at ss_cold |
-| R3 | trim LSB and range did not fit 4 bits | pytest: tests/test_trim.py (end-of-range tables in both orders, garbled sweeps); make blocks: gmneg_gn (LSB, g_n at codes 0 and 15); signoff run: ac prints the untrimmed error and trim_code at every point | tests pass; tt LSB 1.48% (1.45% least), g_n range -11.8% to +10.2% of code 8, monotonic; ss_cold least step 0.55% (DAC headroom 77 mV); trimmed code 6 at tt, 12 at ss_cold; 14 of 16 mismatch samples out of range | open (range under mismatch, ss_cold LSB) |
+| R3 | trim LSB and range did not fit 4 bits | pytest: tests/test_trim.py (end-of-range tables in both orders, garbled sweeps); make blocks: gmneg_gn (LSB, g_n at codes 0 and 15); signoff run: ac prints the untrimmed error and trim_code at every point | tests pass; tt LSB 1.48% (1.45% least), g_n range -11.8% to +10.2% of code 8, monotonic; ss_cold least step 0.55% (DAC headroom 77 mV); trimmed code 6 at tt, 12 at ss_cold; 14 of 16 mismatch samples out of range (I_B alone varies 15.9% one sigma over 300 samples of cgmref_op) | open (range under mismatch, ss_cold LSB) |
 | R4 | gm2 <= 0.3 gm1 impossible at 0.6 V | make blocks: gmneg_noise; row noise_18db with per-device contributions (noise bench writes them, largest first) | gm2/gm1 0.92 at tt (budget 0.8), noise factor 1.92; noise_18db 34.0 uV at tt, 31.5 uV at ss_cold (limit 40) | met at tt and ss_cold; ff_hot not measured (trim out of range) |
 | R5 | gain switches in weak inversion drift 9x | make blocks: rnet_r prints switch share per branch and its change over 0/70 C and 0.55/0.65 V | native nfet_03v3_nvt switches in strong inversion: share 0.26% (tt), 0.28% (ss_cold), 0.25% (ff_hot), change from the trim point at most 0.17% (limits 0.5% and 0.3%); R_S carries a scaled replica of the always-on switch, share tracking within 0.005% | closed at block level |
 | R6 | a ratio error absorbed by the trim returns elsewhere | make blocks: rnet_r ratio_err; signoff run: ac prints trim_code and the untrimmed error, trimmed error at 27 C/0.6 V per corner | the 2 kOhm source is taken up in the branch values: ratio error at tt within 0.001%; at ss_cold +0.19% and ff_hot -0.25% at 18 dB (the source does not follow the poly). Trimmed error at 27 C/0.6 V: tt -0.01%, ss_cold +0.26% | closed at tt and ss_cold; ff_hot open |
