@@ -9,7 +9,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlists typical test blocks signoff clean
+.PHONY: all setup netlists typical test blocks signoff clean layout plots
 all: netlists
 netlists: $(NETLISTS)
 
@@ -25,7 +25,7 @@ typical: setup netlists
 	    --at temp=27 --at vdd=0.6 || exit 1; done
 
 # The tests of the product code (the command .ci/run calls).
-test: setup netlists
+test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
 # Block benches at tt, ss_cold and ff_hot, every one run even when another fails;
@@ -38,7 +38,7 @@ blocks: netlists
 	  exit $${PIPESTATUS[0]}
 
 # The whole sign-off, every configuration in signoff/ (minutes: run it in the background).
-signoff: setup netlists
+signoff: setup netlists layout
 	@for cfg in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$cfg || exit 1; done
 
@@ -52,3 +52,22 @@ build/sch/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# ---- Layout -------------------------------------------------------------------
+# Each layout/CELL.tcl draws build/layout/CELL.gds in Magic (under a second a cell,
+# so it is rebuilt every time). Magic exits 0 even when a script fails, hence the
+# test for the GDS.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUTS    := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+layout:
+	@mkdir -p build/layout
+	@for c in $(LAYOUTS); do rm -f build/layout/$$c.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout/$$c.log 2>&1; \
+	  test -s build/layout/$$c.gds || { tail -5 build/layout/$$c.log; echo "no build/layout/$$c.gds"; exit 1; }; \
+	  grep "^$$c:" build/layout/$$c.log || true; done
+
+plots: layout
+	@for c in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/plot.py build/layout/$$c.gds doc/$${c}_layout.png || exit 1; done

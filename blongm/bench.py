@@ -37,17 +37,24 @@ F_TONE = 10e3
 # common mode is added to them).
 BIASES = ("vcm", "xdut.ib_ota", "xdut.ib_gm",                 # cgmref's outputs
           "xdut.xref.a", "xdut.xref.b", "xdut.xref.c",        # its constant-gm core
-          "xdut.xota.vbp", "xdut.xota.vbn", "xdut.xota.eb",   # CMFB and NMOS bulk
-          "xdut.xgm.vtail", "xdut.xgm.vbl", "xdut.xgm.csr")   # replica and load bias
+          "xdut.xota.vbp", "xdut.xota.vbn",                   # the OTA's bulk biases
+          "xdut.xota.vf", "xdut.xota.eb", "xdut.xota.vh",     # CMFB and header loops
+          "xdut.xref.kdrain",                                 # its dominant node
+          "xdut.xgm.vtail", "xdut.xgm.vbl", "xdut.xgm.csr",   # replica and load bias
+          "xdut.xgm.vwell")                                   # the pair's n-well
 # Internal loops for the loop bench: (name, subcircuit, net, terminals moved by the
-# cut, which side they form): see blongm.netlist.cut_net.
+# cut, which side they form, top of the sweep). Terminals are chosen by role
+# (blongm.netlist.cut_net), so the same cut serves a schematic and an extracted cell.
 LOOPS = (
-    # CMFB: the error amplifier's output stage drives the inverters' PMOS n-well vbp
-    ("cmfb", "ota", "vbp", ["xmep2", "xme2a", "xme2b"], "a"),
-    # the OTA's NMOS bulk: the replica's own bulk terminal is the loop's input
-    ("ota_vbn", "ota", "vbn", ["xmr:4"], "b"),
+    # CMFB: the error amplifier's outputs drive the footer's gate vf
+    ("cmfb", "ota", "vf", ["@c"], "a", 1e9),
+    # the header's replica loop: its sink and replica slice drive the header's gate vh;
+    # capacitive feedthrough holds |L| near 0.65 above 100 MHz, so the sweep ends at 10 MHz
+    ("ota_header", "ota", "vh", ["@c"], "a", 1e7),
     # gmneg's replica: vtail (replica drain) drives the replica's own tail gate
-    ("gmneg_replica", "gmneg", "vtail", ["xmrt:2"], "b"),
+    ("gmneg_replica", "gmneg", "vtail", ["@g/d=csr"], "b", 1e9),
+    # gmneg's well loop: the push and the comparator's sink drive the pair's n-well
+    ("gmneg_well", "gmneg", "vwell", ["@d/g=rpush", "@d/g=satsense"], "a", 1e9),
 )
 
 
@@ -359,9 +366,9 @@ def bench_stab():
         raise MeasurementError("no internal loops are listed in blongm.bench.LOOPS")
     cut = open(os.environ["SIGNOFF_NETLIST"]).read()
     probes = []
-    for i, (name, sub, net, move, side) in enumerate(LOOPS):
+    for i, (name, sub, net, move, side, f_top) in enumerate(LOOPS):
         cut, (a, b) = netlist.cut_net(cut, sub, net, move, f"l{i}", side)
-        probes.append((name, INSTANCES[sub], f"l{i}", a, b))
+        probes.append((name, INSTANCES[sub], f"l{i}", a, b, f_top))
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cells_cut.spice")
     with open(path, "w") as fh:
         fh.write(cut)
@@ -373,23 +380,27 @@ def bench_stab():
     b.sp.cmd("alter vdiff acmag=0")          # the probes alone excite the loops
     for setting in (0, 18):
         b.controls(setting, b.code)
-        for name, inst, tag, na, nb in probes:
+        for name, inst, tag, na, nb, f_top in probes:
             runs = []
             for vac, iac in ((1, 0), (0, 1)):
                 b.sp.cmd(f"alter @v.{inst}.v{tag}[acmag]={vac}")
                 b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]={iac}")
-                b.sp.cmd("ac dec 20 0.1 1g")
+                b.sp.cmd(f"ac dec 20 0.1 {f_top:g}")
                 runs.append((b.sp.vec(f"v({inst}.{na})"), b.sp.vec(f"v({inst}.{nb})"),
                              b.sp.vec(f"i(v.{inst}.v{tag})")))
             b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]=0")
             f = b.sp.vec("frequency").real
             loop = margin.double_injection(runs[0][0], runs[0][1], runs[1][2])
-            r = margin.phase_margin(f, loop)
+            r = margin.phase_margin(f, loop, rhp_poles=0)
             print(f"# loop {name} at {setting} dB: L(0) = {loop[0].real:.3g}, "
                   f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
             margins.append(r["pm_deg"])
+        # Every internal loop is cut out of blocks that are stable on their own (the
+        # OTA holds its output common mode by its CMFB, the transconductor's common-mode
+        # conductance is positive), so no open-loop pole lies in the right half-plane; the
+        # main loop's rule, which infers one from L(0) < 0, does not apply here.
         f, loop = loop_gain_dm(b, 0.1, 1e9, common=True)
-        r = margin.phase_margin(f, loop)
+        r = margin.phase_margin(f, loop, rhp_poles=0)
         print(f"# loop output common mode at {setting} dB: L(0) = {loop[0].real:.3g}, "
               f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
         margins.append(r["pm_deg"])

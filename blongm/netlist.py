@@ -10,6 +10,7 @@ import re
 from . import MeasurementError
 
 MOS_MODELS = re.compile(r"^sky130_fd_pr__([np])fet_\w+$")
+CHANNEL = {"c": "ds"}            # a selector's channel terminal: drain or source
 
 
 def logical_lines(text):
@@ -112,7 +113,11 @@ def cut_net(text, subckt, net, move, tag, side="a"):
     """Copy of `text` with `net` of `subckt` cut for a loop-gain probe.
 
     `move` names the terminals that leave the net: an instance name (all its
-    terminals on the net) or NAME:K (its K-th node only, 1-based). With side "a"
+    terminals on the net), NAME:K (its K-th node only, 1-based), or a role
+    selector @R[/T=NET,...]: terminal R (d, g, s, b, or c for drain or source) of
+    every MOSFET whose R is on the net and whose terminals T sit on the nets
+    given. Selectors serve extracted netlists, whose device names are not the
+    schematic's and whose drain and source may be exchanged. With side "a"
     they form the driving side, on net `<net>_<tag>a`, and the rest stay on `net`
     as the load side; with side "b" they form the load side, on `<net>_<tag>b`,
     and the rest stay as the driving side. A series voltage source v<tag> from
@@ -123,15 +128,18 @@ def cut_net(text, subckt, net, move, tag, side="a"):
     subckt, net = subckt.lower(), net.lower()
     if side not in ("a", "b"):
         raise MeasurementError("side must be a or b")
-    wanted = {}
+    wanted, roles = {}, []
     for m in move:
+        if m.startswith("@"):
+            roles.append(role_selector(m))
+            continue
         name, _, k = m.lower().partition(":")
         if k and not k.isdigit():
             raise MeasurementError(f"garbled terminal {m}")
         wanted.setdefault(name, set()).add(int(k) if k else None)
     new = f"{net}_{tag}{side}"
     a, b = (new, net) if side == "a" else (net, new)
-    out, inside, seen, moved = [], False, False, set()
+    out, inside, seen, moved, hits = [], False, False, set(), set()
     for line in logical_lines(text):
         line = re.sub(r"\s*=\s*", "=", line)
         words = line.split()
@@ -143,6 +151,18 @@ def cut_net(text, subckt, net, move, tag, side="a"):
             out.append(f"v{tag} {a} {b} dc 0 ac 0")
             out.append(f"i{tag} 0 {b} dc 0 ac 0")
             inside = False
+        if inside and roles and words[0].startswith("x"):
+            name, nets, model = instance(line)
+            if MOS_MODELS.match(model) and len(nets) == 4:
+                terms = dict(zip("dgsb", nets))
+                for i, (role, where) in enumerate(roles):
+                    places = [k for k in CHANNEL.get(role, role) if terms[k] == net]
+                    if places and all(any(terms[k] == n for k in CHANNEL.get(t, t))
+                                      for t, n in where):
+                        for k in places:
+                            words[1 + "dgsb".index(k)] = new
+                        hits.add(i)
+                line = " ".join(words)
         if inside and words[0] in wanted:
             name, nets, _ = instance(line) if words[0].startswith("x") else \
                 (words[0], words[1:3], None)
@@ -163,4 +183,17 @@ def cut_net(text, subckt, net, move, tag, side="a"):
         raise MeasurementError(f"no subcircuit {subckt}")
     if moved != set(wanted):
         raise MeasurementError(f"not found in {subckt}: {sorted(set(wanted) - moved)}")
+    lost = [m for i, m in enumerate(x for x in move if x.startswith("@")) if i not in hits]
+    if lost:
+        raise MeasurementError(f"no terminal on {net} in {subckt} matches {lost}")
     return "\n".join(out) + "\n", (a, b)
+
+
+def role_selector(text):
+    """(role, [(terminal, net)]) of a selector @R or @R/T=NET,T=NET."""
+    m = re.fullmatch(r"@([dgsbc])(?:/((?:[dgsbc]=[^,=/\s]+)(?:,[dgsbc]=[^,=/\s]+)*))?",
+                     text.strip().lower())
+    if not m:
+        raise MeasurementError(f"garbled terminal selector {text}")
+    where = [tuple(c.split("=")) for c in m.group(2).split(",")] if m.group(2) else []
+    return m.group(1), where

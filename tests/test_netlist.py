@@ -68,3 +68,54 @@ def test_cut_net_rejects_wrong_names():
         netlist.cut_net(CELLS, "top", "nonet", ["x1"], "l0")
     with pytest.raises(MeasurementError):
         netlist.cut_net(CELLS, "top", "mid", ["x1"], "l0", side="c")
+
+
+EXTRACTED = """* a flat extracted cell: device names are not the schematic's
+.subckt amp vdd vss in out vb
+X0 out in vss vb sky130_fd_pr__nfet_01v8_lvt ad=1 as=1 w=2 l=0.5
+X1 vb vb vss vb sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+X2 vb bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+X3 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+.ends
+"""
+
+
+def test_role_selector_moves_terminals_by_role():
+    # the drain of the device driven from bias leaves vb; the clamp X1 and the bulk of X0 stay
+    cut, sides = netlist.cut_net(EXTRACTED, "amp", "vb", ["@d/g=bias"], "c")
+    lines = cut.splitlines()
+    assert sides == ("vb_ca", "vb")
+    assert "x2 vb_ca bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in lines
+    assert "x1 vb vb vss vb sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in lines
+    assert "x0 out in vss vb sky130_fd_pr__nfet_01v8_lvt ad=1 as=1 w=2 l=0.5" in lines
+    # the bulk of the input device alone as the load side
+    cut, sides = netlist.cut_net(EXTRACTED, "amp", "vb", ["@b/g=in"], "c", side="b")
+    assert "x0 out in vss vb_cb sky130_fd_pr__nfet_01v8_lvt ad=1 as=1 w=2 l=0.5" in cut.splitlines()
+    assert "x1 vb vb vss vb sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in cut.splitlines()
+
+
+def test_role_selector_without_condition_takes_every_such_terminal():
+    cut, _ = netlist.cut_net(EXTRACTED, "amp", "vb", ["@b"], "c", side="b")
+    lines = cut.splitlines()
+    assert "x0 out in vss vb_cb sky130_fd_pr__nfet_01v8_lvt ad=1 as=1 w=2 l=0.5" in lines
+    assert "x1 vb vb vss vb_cb sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in lines
+    assert "x2 vb bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in lines
+
+
+def test_role_selector_rejects_garbled_and_unmatched():
+    for bad in ("@x", "@d/g", "@d/q=bias", "@d/g=bias,", "@"):
+        with pytest.raises(MeasurementError):
+            netlist.cut_net(EXTRACTED, "amp", "vb", [bad], "c")
+    with pytest.raises(MeasurementError):          # no drain on vb is driven from out
+        netlist.cut_net(EXTRACTED, "amp", "vb", ["@d/g=out"], "c")
+
+
+def test_channel_selector_takes_drain_or_source():
+    # extraction may write a device's drain last: X4 drives vb from its source column
+    text = EXTRACTED.replace(".ends", "X4 vss bias vb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends")
+    cut, _ = netlist.cut_net(text, "amp", "vb", ["@c/g=bias"], "c")
+    lines = cut.splitlines()
+    assert "x2 vb_ca bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in lines
+    assert "x4 vss bias vb_ca vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in lines
+    with pytest.raises(MeasurementError):          # a drain-only selector misses X4's source
+        netlist.cut_net(text.replace("X2 vb bias", "X2 vx bias"), "amp", "vb", ["@d/g=bias"], "c")

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota: inverter-based pseudo-differential OTA, CMFB on the PMOS bulk (vbp), NMOS bulk (vbn) from a self-biased replica of ib} -400 -1260 0 0 0.35 0.35 {}
-T {0.6 V, two stacked devices per branch. All nfet_01v8_lvt sit in one deep n-well (p-well = vbn); inverter PMOS n-well = vbp.} -400 -1220 0 0 0.25 0.25 {}
-T {Sizing rule: zero-FBB trip point of the inverter = 0.286 V at tt (W_p/W_n = 0.477 at L_p/L_n = 1.25/1), so both bulks need the same FBB (~0.16 V) at tt.} -400 -1190 0 0 0.25 0.25 {}
+T {ota.sch  Inverter OTA, header current, footer CMFB} -400 -1400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -1120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1090 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -1060 0 0 {name=p3 lab=xp}
@@ -15,183 +13,260 @@ C {opin.sym} -400 -1000 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -970 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 -940 0 0 {name=p7 lab=vcm}
 C {iopin.sym} -400 -910 0 0 {name=p8 lab=ib}
-T {Main inverters (xp -> outn, xn -> outp)} 0 -1140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1000 0 0 {name=MP1 W=210 L=1.25 nf=10 mult=1
+T {Inverters (xp -> outn, xn -> outp), header and footer} 0 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -960 0 0 {name=MP1 W=2300 L=2 nf=92 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -1030 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=xp}
-C {lab_pin.sym} 20 -970 0 1 {name=l3 lab=outn}
-C {lab_pin.sym} 20 -1000 0 1 {name=l4 lab=vbp}
-T {PMOS of inverter 1: L = 1.25 for intrinsic gain ~45 (A0 > 32 dB with L_n = 1);} 90 -1040 0 0 0.2 0.2 {}
-T {W = 210 (10 x 21) = 0.477 x W_n: zero-FBB trip at 0.286 V (tt), so vbp needs} 90 -1026 0 0 0.2 0.2 {}
-T {the same ~0.16 V FBB as vbn; bulk vbp is the CMFB input (gmb/gm ~ 0.27)} 90 -1012 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -800 0 0 {name=MN1 W=440 L=1 nf=22 mult=1
+C {lab_pin.sym} 20 -990 0 1 {name=l1 lab=vsp}
+C {lab_pin.sym} 20 -930 0 1 {name=l2 lab=outn}
+C {lab_pin.sym} -20 -960 0 0 {name=l3 lab=xp}
+C {lab_pin.sym} 20 -960 0 1 {name=l4 lab=vbp}
+T {PMOS of inverter 1 (xp -> outn), source on the header node vsp.} 90 -1000 0 0 0.2 0.2 {}
+T {L = 2: gm/gds 79 at ss_cold; W = 2300 (92 x 25): with 0.29 V FBB it carries the} 90 -986 0 0 0.2 0.2 {}
+T {1.5 uA target at ss_cold with the header still in control (10 mV drop).} 90 -972 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -960 0 0 {name=MN1 W=3000 L=1 nf=150 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -830 0 1 {name=l5 lab=outn}
-C {lab_pin.sym} -20 -800 0 0 {name=l6 lab=xp}
-C {lab_pin.sym} 20 -770 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 -800 0 1 {name=l8 lab=vbn}
-T {NMOS of inverter 1 (deep n-well): 22 fingers of the 20 um replica unit MR,} 90 -840 0 0 0.2 0.2 {}
-T {so it carries 22 x 100 nA = 2.2 uA at vbn ~0.16 V; gm/I ~ 27 in weak inversion;} 90 -826 0 0 0.2 0.2 {}
-T {L = 1 (intrinsic gain ~70, less DIBL between replica and inverter drains)} 90 -812 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MP2 W=210 L=1.25 nf=10 mult=1
+C {lab_pin.sym} 1420 -990 0 1 {name=l5 lab=outn}
+C {lab_pin.sym} 1420 -930 0 1 {name=l6 lab=vsn}
+C {lab_pin.sym} 1380 -960 0 0 {name=l7 lab=xp}
+C {lab_pin.sym} 1420 -960 0 1 {name=l8 lab=vbn}
+T {NMOS of inverter 1 (deep n-well), source on the footer node vsn.} 1490 -1000 0 0 0.2 0.2 {}
+T {L = 1: the lvt NMOS density at ss_cold is flat in L; L = 2 doubled C_in for +1 dB of A0.} 1490 -986 0 0 0.2 0.2 {}
+T {W = 3000 (150 x 20): 1.4 x the header current at ss_cold, so the footer (CMFB) keeps range.} 1490 -972 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -740 0 0 {name=MP2 W=2300 L=2 nf=92 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -1030 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 980 -1000 0 0 {name=l10 lab=xn}
-C {lab_pin.sym} 1020 -970 0 1 {name=l11 lab=outp}
-C {lab_pin.sym} 1020 -1000 0 1 {name=l12 lab=vbp}
-T {PMOS of inverter 2: copy of MP1 (separate instance for matching)} 1090 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -800 0 0 {name=MN2 W=440 L=1 nf=22 mult=1
+C {lab_pin.sym} 20 -770 0 1 {name=l9 lab=vsp}
+C {lab_pin.sym} 20 -710 0 1 {name=l10 lab=outp}
+C {lab_pin.sym} -20 -740 0 0 {name=l11 lab=xn}
+C {lab_pin.sym} 20 -740 0 1 {name=l12 lab=vbp}
+T {PMOS of inverter 2: copy of MP1 (separate instance).} 90 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -740 0 0 {name=MN2 W=3000 L=1 nf=150 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -830 0 1 {name=l13 lab=outp}
-C {lab_pin.sym} 980 -800 0 0 {name=l14 lab=xn}
-C {lab_pin.sym} 1020 -770 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1020 -800 0 1 {name=l16 lab=vbn}
-T {NMOS of inverter 2: copy of MN1} 1090 -840 0 0 0.2 0.2 {}
-T {NMOS bulk vbn: self-biased replica (drain tied to its own bulk) fed with the mirrored ib} 0 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MB0 W=16 L=1 nf=1 mult=1
+C {lab_pin.sym} 1420 -770 0 1 {name=l13 lab=outp}
+C {lab_pin.sym} 1420 -710 0 1 {name=l14 lab=vsn}
+C {lab_pin.sym} 1380 -740 0 0 {name=l15 lab=xn}
+C {lab_pin.sym} 1420 -740 0 1 {name=l16 lab=vbn}
+T {NMOS of inverter 2: copy of MN1 (separate instance).} 1490 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -520 0 0 {name=MH W=600 L=0.5 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} -20 -500 0 0 {name=l18 lab=ib}
-C {lab_pin.sym} 20 -470 0 1 {name=l19 lab=ib}
-C {lab_pin.sym} 20 -500 0 1 {name=l20 lab=vdd}
-T {ib diode: takes the 100 nA that cgmref sinks; V_SG ~0.31 V leaves ~0.29 V for its sink} 90 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=MB1 W=16 L=1 nf=1 mult=1
+C {lab_pin.sym} 20 -550 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 20 -490 0 1 {name=l18 lab=vsp}
+C {lab_pin.sym} -20 -520 0 0 {name=l19 lab=vh}
+C {lab_pin.sym} 20 -520 0 1 {name=l20 lab=vbp}
+T {Header, shared by both inverters: sets their current (about 32 x 57 nA per side).} 90 -560 0 0 0.2 0.2 {}
+T {W = 600 (30 x 20), L = 0.5: 10 mV drop at ss_cold with vh at 0.17 V (MNS saturated).} 90 -546 0 0 0.2 0.2 {}
+T {May enter triode. Differential signals see vsp as a virtual ground.} 90 -532 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -520 0 0 {name=MF W=200 L=0.35 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -550 0 1 {name=l21 lab=vsn}
+C {lab_pin.sym} 1420 -490 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 1380 -520 0 0 {name=l23 lab=vf}
+C {lab_pin.sym} 1420 -520 0 1 {name=l24 lab=vbn}
+T {Footer, shared: the CMFB actuator (gate vf from the error amplifier).} 1490 -560 0 0 0.2 0.2 {}
+T {W = 200 (20 x 10), L = 0.35: small gate keeps the CMFB fast; gate 0.3-0.4 V.} 1490 -546 0 0 0.2 0.2 {}
+T {May enter triode.} 1490 -532 0 0 0.2 0.2 {}
+T {Bulk bias and header loop from ib} 0 -240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MB0 W=16 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -530 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 580 -500 0 0 {name=l22 lab=ib}
-C {lab_pin.sym} 620 -470 0 1 {name=l23 lab=vbn}
-C {lab_pin.sym} 620 -500 0 1 {name=l24 lab=vdd}
-T {1:1 mirror of MB0: 100 nA into the replica; V_SD ~0.43 V, saturated} 690 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MR W=20 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 1 {name=l25 lab=vbn}
-C {lab_pin.sym} 580 -300 0 0 {name=l26 lab=vcm}
-C {lab_pin.sym} 620 -270 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 620 -300 0 1 {name=l28 lab=vbn}
-T {Replica = one 20 um finger of MN1/MN2, gate at vcm; drain = bulk = vbn, so vbn settles} 690 -340 0 0 0.2 0.2 {}
-T {where it carries 100 nA (~0.16 V at tt): inverters get 22x that. One-node loop,} 690 -326 0 0 0.2 0.2 {}
-T {return ratio gmbs/(gds + g_mirror) ~ 8, pole set by the p-well of MN1/MN2 (slow, safe)} 690 -312 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=MCN W=40 L=1 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 1 {name=l29 lab=vbn}
-C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=vbn}
-C {lab_pin.sym} 1220 -270 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1220 -300 0 1 {name=l32 lab=vbn}
-T {vbn clamp: diode with gate = drain = bulk. At tt (vbn 0.16 < vcm) it takes ~7 nA;} 1290 -340 0 0 0.2 0.2 {}
-T {at ss_cold, where the replica starves, it holds vbn at ~0.28 V (FBB <= 0.3 V)} 1290 -326 0 0 0.2 0.2 {}
-T {CMFB error amplifier: senses outp/outn on gates, compares with vcm, drives the PMOS bulk vbp (Fig. 25/27 of the thesis, two stacked)} 0 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MEP1 W=8 L=2 nf=1 mult=1
+C {lab_pin.sym} 20 -130 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 20 -70 0 1 {name=l26 lab=ib}
+C {lab_pin.sym} -20 -100 0 0 {name=l27 lab=ib}
+C {lab_pin.sym} 20 -100 0 1 {name=l28 lab=vdd}
+T {ib diode: takes the 100 nA that cgmref sinks; bulk on vdd.} 90 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -100 0 0 {name=MB1 W=48 L=1 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l34 lab=eb}
-C {lab_pin.sym} 20 30 0 1 {name=l35 lab=eb}
-C {lab_pin.sym} 20 0 0 1 {name=l36 lab=vdd}
-T {Mirror diode of the sensing side: 20 nA; L = 2 for output resistance (gain ~40 at vbp)} 90 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MEP2 W=8 L=2 nf=1 mult=1
+C {lab_pin.sym} 1420 -130 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1420 -70 0 1 {name=l30 lab=vbn}
+C {lab_pin.sym} 1380 -100 0 0 {name=l31 lab=ib}
+C {lab_pin.sym} 1420 -100 0 1 {name=l32 lab=vdd}
+T {3:1 mirror of MB0: 300 nA into the NMOS bulk diode; the current charges the} 1490 -140 0 0 0.2 0.2 {}
+T {p-well (about 40 pF) within 25 us at ss_cold.} 1490 -126 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MCN W=80 L=1 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 90 0 1 {name=l33 lab=vbn}
+C {lab_pin.sym} 20 150 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} -20 120 0 0 {name=l35 lab=vbn}
+C {lab_pin.sym} 20 120 0 1 {name=l36 lab=vbn}
+T {NMOS bulk bias: diode with gate = drain = bulk. W = 80 (4 x 20), L = 1:} 90 80 0 0 0.2 0.2 {}
+T {vbn 0.288 V at ss_cold (limit 0.3), 0.21 V at ff_hot.} 90 94 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 120 0 0 {name=MB2 W=16 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l38 lab=eb}
-C {lab_pin.sym} 620 30 0 1 {name=l39 lab=vbp}
-C {lab_pin.sym} 620 0 0 1 {name=l40 lab=vdd}
-T {Mirror output into vbp: copy of MEP1 (separate instance)} 690 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MCP W=2 L=2 nf=1 mult=1
+C {lab_pin.sym} 1420 90 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1420 150 0 1 {name=l38 lab=nd}
+C {lab_pin.sym} 1380 120 0 0 {name=l39 lab=ib}
+C {lab_pin.sym} 1420 120 0 1 {name=l40 lab=vdd}
+T {1:1 mirror of MB0 into the NMOS reference diode MND.} 1490 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 340 0 0 {name=MND W=10 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l41 lab=nd}
+C {lab_pin.sym} 20 370 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} -20 340 0 0 {name=l43 lab=nd}
+C {lab_pin.sym} 20 340 0 1 {name=l44 lab=vss}
+T {NMOS reference diode for the sinks MNS and MNP; L = 2 for output resistance.} 90 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MNS W=5.7 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 310 0 1 {name=l45 lab=vh}
+C {lab_pin.sym} 1420 370 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1380 340 0 0 {name=l47 lab=nd}
+C {lab_pin.sym} 1420 340 0 1 {name=l48 lab=vss}
+T {Sinks 57 nA from vh (W = 5.7): the header loop's reference current.} 1490 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=MHR W=9.375 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=vbp}
-C {lab_pin.sym} 1220 30 0 1 {name=l43 lab=vbp}
-C {lab_pin.sym} 1220 0 0 1 {name=l44 lab=vbp}
-T {vbp clamp: diode with bulk = gate = drain; limits the PMOS FBB to ~0.25 V when the} 1290 -40 0 0 0.2 0.2 {}
-T {amplifier pulls vbp down (start-up, low output CM); ~1 nA at the tt point} 1290 -26 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=ME1A W=2 L=1 nf=1 mult=1
+C {lab_pin.sym} 20 530 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 20 590 0 1 {name=l50 lab=vhr}
+C {lab_pin.sym} -20 560 0 0 {name=l51 lab=vh}
+C {lab_pin.sym} 20 560 0 1 {name=l52 lab=vbp}
+T {Header slice, 1/64 of MH; gate and well as MH.} 90 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 560 0 0 {name=MPR W=72 L=2 nf=3 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 530 0 1 {name=l53 lab=vhr}
+C {lab_pin.sym} 1420 590 0 1 {name=l54 lab=vh}
+C {lab_pin.sym} 1380 560 0 0 {name=l55 lab=vcm}
+C {lab_pin.sym} 1420 560 0 1 {name=l56 lab=vbp}
+T {PMOS slice, 1/32 of MP1 (72 = 3 x 24), gate at vcm, drain on vh: vh settles where} 1490 520 0 0 0.2 0.2 {}
+T {MHR + MPR carry 57 nA. Small gate: it loads cgmref's vcm node.} 1490 534 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MNP W=30 L=2 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l45 lab=eb}
-C {lab_pin.sym} -20 250 0 0 {name=l46 lab=outp}
-C {lab_pin.sym} 20 280 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 20 250 0 1 {name=l48 lab=vbn}
-T {Sense outp directly (gate, no resistors): 1/10 finger of the replica unit on vbn, so} 90 210 0 0 0.2 0.2 {}
-T {its 10 nA tracks the inverter current; gm ~0.27 uS each} 90 224 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=ME1B W=2 L=1 nf=1 mult=1
+C {lab_pin.sym} 20 750 0 1 {name=l57 lab=vbp}
+C {lab_pin.sym} 20 810 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} -20 780 0 0 {name=l59 lab=nd}
+C {lab_pin.sym} 20 780 0 1 {name=l60 lab=vss}
+T {3:1 mirror of MND: 300 nA from the PMOS bulk diode.} 90 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 780 0 0 {name=MCP W=60 L=0.5 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 750 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1420 810 0 1 {name=l62 lab=vbp}
+C {lab_pin.sym} 1380 780 0 0 {name=l63 lab=vbp}
+C {lab_pin.sym} 1420 780 0 1 {name=l64 lab=vbp}
+T {PMOS bulk bias: diode with gate = drain = bulk. W = 60 (6 x 10), L = 0.5:} 1490 740 0 0 0.2 0.2 {}
+T {0.287 V FBB at ss_cold (limit 0.3), 0.066 V at ff_hot.} 1490 754 0 0 0.2 0.2 {}
+T {CMFB error amplifier: drives the footer gate vf} 0 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MTE W=6.4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 20 1230 0 1 {name=l66 lab=ve}
+C {lab_pin.sym} -20 1200 0 0 {name=l67 lab=ib}
+C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
+T {Error-amplifier tail: mirror of MB0 (W = 6.4), 40 nA x T/300 at every corner,} 90 1160 0 0 0.2 0.2 {}
+T {so the CMFB crossover stays near 30-130 kHz; in triode at ss_cold (ve near vdd).} 90 1174 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=ME1A W=15.4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ve}
+C {lab_pin.sym} 1420 1230 0 1 {name=l70 lab=eb}
+C {lab_pin.sym} 1380 1200 0 0 {name=l71 lab=outp}
+C {lab_pin.sym} 1420 1200 0 1 {name=l72 lab=vbp}
+T {Senses outp: W = 15.4, L = 2 (1/150 of MP1), 10 nA at tt.} 1490 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1420 0 0 {name=ME1B W=15.4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1390 0 1 {name=l73 lab=ve}
+C {lab_pin.sym} 20 1450 0 1 {name=l74 lab=eb}
+C {lab_pin.sym} -20 1420 0 0 {name=l75 lab=outn}
+C {lab_pin.sym} 20 1420 0 1 {name=l76 lab=vbp}
+T {Senses outn: copy of ME1A.} 90 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1420 0 0 {name=ME2A W=15.4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 1390 0 1 {name=l77 lab=ve}
+C {lab_pin.sym} 1420 1450 0 1 {name=l78 lab=vf}
+C {lab_pin.sym} 1380 1420 0 0 {name=l79 lab=vcm}
+C {lab_pin.sym} 1420 1420 0 1 {name=l80 lab=vbp}
+T {Reference side at vcm: copy of ME1A. Output CM up -> less current in ME1} 1490 1380 0 0 0.2 0.2 {}
+T {-> vf up -> footer on -> output CM down.} 1490 1394 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1640 0 0 {name=ME2B W=15.4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1610 0 1 {name=l81 lab=ve}
+C {lab_pin.sym} 20 1670 0 1 {name=l82 lab=vf}
+C {lab_pin.sym} -20 1640 0 0 {name=l83 lab=vcm}
+C {lab_pin.sym} 20 1640 0 1 {name=l84 lab=vbp}
+T {Copy of ME2A.} 90 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1640 0 0 {name=MEN1 W=3 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 420 0 1 {name=l49 lab=eb}
-C {lab_pin.sym} -20 450 0 0 {name=l50 lab=outn}
-C {lab_pin.sym} 20 480 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 20 450 0 1 {name=l52 lab=vbn}
-T {Sense outn: copy of ME1A} 90 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=ME2A W=2 L=1 nf=1 mult=1
+C {lab_pin.sym} 1420 1610 0 1 {name=l85 lab=eb}
+C {lab_pin.sym} 1420 1670 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1380 1640 0 0 {name=l87 lab=eb}
+C {lab_pin.sym} 1420 1640 0 1 {name=l88 lab=vbn}
+T {Mirror diode: W = 3, L = 2, so eb sits near the footer's gate voltage.} 1490 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1860 0 0 {name=MEN2 W=3 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l53 lab=vbp}
-C {lab_pin.sym} 580 250 0 0 {name=l54 lab=vcm}
-C {lab_pin.sym} 620 280 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 620 250 0 1 {name=l56 lab=vbn}
-T {Reference side at vcm: output CM up -> more current in eb -> vbp up -> less PMOS FBB} 690 210 0 0 0.2 0.2 {}
-T {-> output CM down (negative feedback). 2 x 10 nA; the 1/(g_o C_vbp) pole at vbp} 690 224 0 0 0.2 0.2 {}
-T {(n-well of MP1/MP2, ~1.5 pF) is the dominant CMFB pole} 690 238 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 450 0 0 {name=ME2B W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 420 0 1 {name=l57 lab=vbp}
-C {lab_pin.sym} 580 450 0 0 {name=l58 lab=vcm}
-C {lab_pin.sym} 620 480 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 620 450 0 1 {name=l60 lab=vbn}
-T {Copy of ME2A} 690 410 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -800 0 0 {name=C1 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1800 -830 0 1 {name=l61 lab=vbn}
-C {lab_pin.sym} 1800 -770 0 1 {name=l62 lab=vss}
-T {estimated wire load} 1830 -810 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -600 0 0 {name=C2 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1800 -630 0 1 {name=l63 lab=vbp}
-C {lab_pin.sym} 1800 -570 0 1 {name=l64 lab=vss}
-T {estimated wire load} 1830 -610 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -400 0 0 {name=C3 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1800 -430 0 1 {name=l65 lab=eb}
-C {lab_pin.sym} 1800 -370 0 1 {name=l66 lab=vss}
-T {estimated wire load} 1830 -410 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -200 0 0 {name=C4 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1800 -230 0 1 {name=l67 lab=ib}
-C {lab_pin.sym} 1800 -170 0 1 {name=l68 lab=vss}
-T {estimated wire load} 1830 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1830 0 1 {name=l89 lab=vf}
+C {lab_pin.sym} 20 1890 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} -20 1860 0 0 {name=l91 lab=eb}
+C {lab_pin.sym} 20 1860 0 1 {name=l92 lab=vbn}
+T {Mirror output into vf: copy of MEN1.} 90 1820 0 0 0.2 0.2 {}
+T {CMFB compensation: MIM from vf to each output (bottom plate on the output)} 0 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2280 0 0 {name=CC1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2250 0 1 {name=l93 lab=vf}
+C {lab_pin.sym} 0 2310 0 1 {name=l94 lab=outp}
+T {13 x 13 um (about 0.35 pF): CMFB 29 kHz, 66 deg at ss_cold;} 90 2240 0 0 0.2 0.2 {}
+T {the two caps see vf as a common node, so differential currents cancel there.} 90 2254 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2280 0 0 {name=CC2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2250 0 1 {name=l95 lab=vf}
+C {lab_pin.sym} 1400 2310 0 1 {name=l96 lab=outn}
+T {Copy of CC1 to outn.} 1490 2240 0 0 0.2 0.2 {}

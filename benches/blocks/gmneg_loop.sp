@@ -1,34 +1,41 @@
-gmneg replica loop: return ratio of the self-biased replica (vtail) loop, 18 dB, code 8
-* The loop is vtail -> replica tail MRT -> csr -> replica device MR -> its drain = vtail.
-* Broken in the bench by Blackman's rule at the node vtail: an AC current into vtail gives the
-* closed-loop impedance Zc; the loop's controlled source (MRT's current into MR) is then killed
-* by a 1 F capacitor from the replica's source csr to vdd, which gives Zk. T = Zk/Zc - 1;
-* phase margin = 180 + arg T at |T| = 1. xp/xn tied to vcm through 90 kOhm as in gmneg_op.
-* Also a step of I_B (100 -> 110 nA) in a transient: settling of vtail to 1% of its step
-* (settle_us; the step passes ib, the DAC and vbl first).
-.param vcm = {vdd < 0.575 ? 0.231 : (vdd > 0.625 ? 0.338 : 0.286)}
-xdut vdd 0 xp xn vcm ib g0 g1 g2 t0 t1 t2 t3 gmneg
-vdd vdd 0 {vdd}
-vcm vcm 0 {vcm}
-iib ib 0 dc 100n pwl(0 100n 20u 100n 20.01u 110n)
-rp xp vcm 90k
-rn xn vcm 90k
-iinj 0 xdut.vtail dc 0 ac 1
-ck xdut.csr vdd 1e-21
-vg0 g0 0 {vdd}
-vg1 g1 0 {vdd}
-vg2 g2 0 {vdd}
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 {vdd}
+* gmneg_loop: replica and well loops of gmneg, 18 dB, code 8
+*------------------------------------------------------------------------------
+* gmneg_loop.sp  Replica loop return ratio and well loop step response
+*------------------------------------------------------------------------------
+
+*---- Supplies and bias -------------------------------------------------------
+vdd   vdd  0  {vdd}
+bio   io   0  v = v(vdd) - 0.3
+xref  vdd 0 vcm io ib  cgmref
+evcm  vcmb 0  vcm 0 1
+
+*---- Device under test --------------------------------------------------------
+xdut  vdd 0 xp xn vcm ib g0 g1 g2 t0 t1 t2 t3  gmneg
+rp    xp   vcmb  90k
+rn    xn   vcmb  90k
+vg0   g0   0  {vdd}
+vg1   g1   0  {vdd}
+vg2   g2   0  {vdd}
+vt0   t0   0  0
+vt1   t1   0  0
+vt2   t2   0  0
+vt3   t3   0  {vdd}
+
+*---- Probes ---------------------------------------------------------------------
+* Blackman at vtail: T = Z_killed/Z_closed - 1, the loop killed by freezing rd
+* (the replica drain that feeds the push mirror); 1e-21 F leaves it alive.
+iinj  0  xdut.vtail  dc 0  ac 1
+ck    xdut.rd  0  1e-21
+* well loop: a 2 nA step into vwell at 20 us
+iwell 0  xdut.vwell  dc 0  pwl(0 0 20u 0 20.01u 2n)
+
 .control
-save v(xdut.vtail)
-ac dec 40 1 1g
+save v(xdut.vtail) v(xdut.vwell)
+ac dec 40 1 100meg
 let zc = v(xdut.vtail)
 set acc = $curplot
 alter ck = 1
-ac dec 40 1 1g
+ac dec 40 1 100meg
 let zk = v(xdut.vtail)
 let t = zk/{$acc}.zc - 1
 let tm = mag(t)
@@ -39,17 +46,31 @@ meas ac ph find tp at=fu
 let pm = 180 + ph
 let t0db = 20*log10(t0)
 let fuk = fu/1e3
-echo "loop_t0_db = $&t0db"
-echo "loop_fu_khz = $&fuk"
-echo "loop_pm_deg = $&pm"
+echo "replica_t0_db = $&t0db"
+echo "replica_fu_khz = $&fuk"
+echo "replica_pm_deg = $&pm"
 alter ck = 1e-21
-tran 20n 40u
-meas tran v1 find v(xdut.vtail) at=19.9u
-meas tran v2 find v(xdut.vtail) at=39.9u
-let tol = 0.01*abs(v2 - v1)
-let verr = abs(v(xdut.vtail) - v2) - tol
-meas tran tset when verr=0 cross=LAST
+
+*---- Well loop: settling and overshoot after a current step ----------------------
+tran 20n 120u
+meas tran w1 find v(xdut.vwell) at=19.9u
+meas tran w2 find v(xdut.vwell) at=119u
+meas tran wmax max v(xdut.vwell) from=20u to=119u
+meas tran wmin min v(xdut.vwell) from=20u to=119u
+let step = w2 - w1
+let over = 0
+if step > 0
+  let over = 100*(wmax - w2)/step
+else
+  let over = 100*(w2 - wmin)/abs(step)
+end
+let tol  = 0.02*abs(step)
+let werr = abs(v(xdut.vwell) - w2) - tol
+meas tran tset when werr=0 cross=LAST
 let st = (tset - 20.01u)*1e6
-echo "settle_us = $&st"
+let stepmv = step*1e3
+echo "well_step_mv = $&stepmv"
+echo "well_overshoot_pct = $&over"
+echo "well_settle_us = $&st"
 .endc
 .end

@@ -1,48 +1,89 @@
-* ota block bench: gm, g_o, A0 and the error sensitivity S at 18 dB
-* gm: differential drive, outputs AC-shorted to vcm through 1 F, current read in 0 V sources.
-* A0: differential gain with the outputs unloaded (CMFB present, it only sees the common mode);
-* g_o = gm/A0. S = 11.25 uS/gm + 9/A0 (architecture, error at 18 dB).
-* a0_loaded_db: same with 800 kOhm to vcm and 2 pF per side (the R_F load).
-.param vcmv = {vdd < 0.575 ? 0.231 : (vdd > 0.625 ? 0.338 : 0.286)}
-xdut vdd 0 xp xn outp outn vcm ib ota
-vdd vdd 0 {vdd}
-vcm vcm 0 {vcmv}
-iib ib 0 100n
-vxp xp 0 {vcmv} ac 0.5
-vxn xn 0 {vcmv} ac -0.5
-vsp outp sp 0
-vsn outn sn 0
-csp sp vcm 1
-csn sn vcm 1
-rlp outp vcm 800k
-rln outn vcm 800k
-clp outp 0 2p
-cln outn 0 2p
+* ota_ac: gm, A0, S and capacitances of the OTA
+*------------------------------------------------------------------------------
+* ota_ac.sp  OTA small-signal testbench
+*------------------------------------------------------------------------------
+
+*---- Supplies and bias -------------------------------------------------------
+vdd    vdd   0     {vdd}
+bib    ib    0     i=100n*(temper+273.15)/300
+
+*---- Common-mode reference ---------------------------------------------------
+* cgmref's replica inverter, diode-connected, bulks at the rails: vcm.
+xrn    vcm   vcm   0     0     sky130_fd_pr__nfet_01v8_lvt  L=1 W=20   nf=1
++ ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W'
+xrp    vcm   vcm   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  L=2 W=19   nf=1
++ ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W'
+evcm   vcmb  0     vcm   0     1
+
+*---- Device under test -------------------------------------------------------
+xdut   vdd 0 xp xn outp outn vcm ib  ota
+
+*---- Inputs and loads ---------------------------------------------------------
+vxp    xp    vcmb  0  ac  0.5
+vxn    xn    vcmb  0  ac -0.5
+vsp    outp  sp    0
+vsn    outn  sn    0
+* 1 F holds the outputs at vcm for the gm run only; it is not a circuit element.
+csp    sp    vcmb  1
+csn    sn    vcmb  1
+rlp    outp  vcmb  800k
+rln    outn  vcmb  800k
+clp    outp  0     2p
+cln    outn  0     2p
+* The CMFB has a second, latched solution with the footer off; start near the working one.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vf)=0.35 v(xdut.vsn)=0.03 v(xdut.vsp)={vdd-0.03}
+
 .control
-save v(outp) v(outn) i(vsp) i(vsn)
+save v(outp) v(outn) v(vcm) v(xp) i(vsp) i(vsn) i(vxp)
 op
+let vocm_err_mv = ((v(outp)+v(outn))/2 - v(vcm))*1e3
+
+*---- Transconductance, outputs held -------------------------------------------
 ac lin 1 10 10
-let gm = -real(i(vsn)-i(vsp))
-let gm_us = gm*1e6
+let gm_us = -real(i(vsn)-i(vsp))*1e6
+ac lin 1 100k 100k
+let cin_pf = -imag(i(vxp))/(2*pi*100e3)/0.5*1e12
+
+*---- Gain, outputs free ---------------------------------------------------------
 alter csp 1e-18
 alter csn 1e-18
 ac lin 1 10 10
-let adl = mag(v(outp)-v(outn))
-let a0_loaded_db = 20*log10(adl)
+let a0_loaded_db = 20*log10(mag(v(outp)-v(outn)))
 alter rlp 1e15
 alter rln 1e15
 ac lin 1 10 10
-let ad = mag(v(outp)-v(outn))
-let a0 = ad
+let a0 = mag(v(outp)-v(outn))
 let a0_db = 20*log10(a0)
+
+*---- Output-to-input capacitance ---------------------------------------------------
+* Outputs driven differentially, inputs held: the input current flows in C_gd.
+alter vxp acmag=0
+alter vxn acmag=0
+alter csp 1
+alter csn 1
+alter vsp acmag=0.5
+alter vsn acmag=-0.5
+ac lin 1 100k 100k
+let cgd_pf = -imag(i(vxp))/(2*pi*100e3)/0.5*1e12
+
+*---- Figures ------------------------------------------------------------------------
 let gm_us = ac1.gm_us
-let a0_loaded_db = ac2.a0_loaded_db
+let cin_pf = ac2.cin_pf
+let a0_loaded_db = ac3.a0_loaded_db
+let a0 = ac4.a0
+let a0_db = ac4.a0_db
 let go_us = gm_us/a0
 let s = 11.25/gm_us + 9/a0
+* second pole with 2.3 pF at the output and C_F = 1 pF
+let p2_khz = gm_us*1e-6/(2.3e-12 + cin_pf*1e-12 + cin_pf*2.3e-12)/(2*pi)/1e3
+echo "vocm_err_mv = $&op1.vocm_err_mv"
 echo "gm_us = $&gm_us"
 echo "go_us = $&go_us"
 echo "a0_db = $&a0_db"
 echo "a0_loaded_db = $&a0_loaded_db"
 echo "s = $&s"
+echo "cin_pf = $&cin_pf"
+echo "cgd_pf = $&cgd_pf"
+echo "p2_khz = $&p2_khz"
 .endc
 .end

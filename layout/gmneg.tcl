@@ -1,0 +1,570 @@
+# ------------------------------------------------------------------------------
+# gmneg.tcl  Drawn negative transconductor with its trim, SKY130
+# ------------------------------------------------------------------------------
+
+# ---- Sizes (xschem/gmneg.sch) ------------------------------------------------
+# W over all fingers; pairs, tails, MRD/MRM and MD1-3 need even nf
+#              W (um)    L (um) nf   model
+set M0a        {140      1      20   pfet_01v8_lvt}
+set M0b        {140      1      20   pfet_01v8_lvt}
+set M1a        {70       1      10   pfet_01v8_lvt}
+set M1b        {70       1      10   pfet_01v8_lvt}
+set M2a        {140      1      20   pfet_01v8_lvt}
+set M2b        {140      1      20   pfet_01v8_lvt}
+set M3a        {280      1      40   pfet_01v8_lvt}
+set M3b        {280      1      40   pfet_01v8_lvt}
+set MT0        {40       4      8    pfet_01v8_lvt}
+set MT1        {20       4      4    pfet_01v8_lvt}
+set MT2        {40       4      8    pfet_01v8_lvt}
+set MT3        {80       4      16   pfet_01v8_lvt}
+set MRT        {10       4      2    pfet_01v8_lvt}
+set MWT        {10       4      2    pfet_01v8_lvt}
+set ML0a       {3.0      6      2    nfet_01v8_lvt}
+set ML0b       {3.0      6      2    nfet_01v8_lvt}
+set ML1a       {1.5      6      1    nfet_01v8_lvt}
+set ML1b       {1.5      6      1    nfet_01v8_lvt}
+set ML2a       {3.0      6      2    nfet_01v8_lvt}
+set ML2b       {3.0      6      2    nfet_01v8_lvt}
+set ML3a       {6.0      6      4    nfet_01v8_lvt}
+set ML3b       {6.0      6      4    nfet_01v8_lvt}
+set MRL        {1.5      6      1    nfet_01v8_lvt}
+set MN         {1.5      6      1    nfet_01v8_lvt}
+set MR         {70       1      10   pfet_01v8_lvt}
+set MRD        {110      4      8    nfet_01v8_lvt}
+set MRM        {110      4      8    nfet_01v8_lvt}
+set MRP        {4        4      1    pfet_01v8_lvt}
+set MRQ        {4        4      1    pfet_01v8_lvt}
+set MWD        {20       4      10   nfet_01v8_lvt}
+set MWS        {16       4      8    nfet_01v8_lvt}
+set MWM        {4        4      1    pfet_01v8_lvt}
+set MWC        {0.42     1      1    pfet_01v8_lvt}
+set MB         {107      4      107  pfet_01v8_lvt}
+set MD         {42       4      42   pfet_01v8_lvt}
+set MD0        {1        4      1    pfet_01v8_lvt}
+set MD1        {2        4      2    pfet_01v8_lvt}
+set MD2        {4        4      4    pfet_01v8_lvt}
+set MD3        {8        4      8    pfet_01v8_lvt}
+set MI1p       {1        0.35   1    pfet_01v8_lvt}
+set MI1n       {0.5      0.35   1    nfet_01v8_lvt}
+set MS1tn      {0.5      0.35   1    nfet_01v8_lvt}
+set MS1tp      {0.42     0.5    1    pfet_01v8}
+set MS1tu      {0.42     0.5    1    pfet_01v8}
+set MS1ln      {0.42     0.5    1    nfet_01v8}
+set MS1lp      {0.5      0.35   1    pfet_01v8_lvt}
+set MS1ld      {0.42     0.5    1    nfet_01v8}
+set MI2p       {1        0.35   1    pfet_01v8_lvt}
+set MI2n       {0.5      0.35   1    nfet_01v8_lvt}
+set MS2tn      {0.5      0.35   1    nfet_01v8_lvt}
+set MS2tp      {0.42     0.5    1    pfet_01v8}
+set MS2tu      {0.42     0.5    1    pfet_01v8}
+set MS2ln      {0.42     0.5    1    nfet_01v8}
+set MS2lp      {0.5      0.35   1    pfet_01v8_lvt}
+set MS2ld      {0.42     0.5    1    nfet_01v8}
+set MI3p       {1        0.35   1    pfet_01v8_lvt}
+set MI3n       {0.5      0.35   1    nfet_01v8_lvt}
+set MS3tn      {0.5      0.35   1    nfet_01v8_lvt}
+set MS3tp      {0.42     0.5    1    pfet_01v8}
+set MS3tu      {0.42     0.5    1    pfet_01v8}
+set MS3ln      {0.42     0.5    1    nfet_01v8}
+set MS3lp      {0.5      0.35   1    pfet_01v8_lvt}
+set MS3ld      {0.42     0.5    1    nfet_01v8}
+set MD0n       {0.5      0.35   1    nfet_01v8_lvt}
+set MD0p       {0.42     0.5    1    pfet_01v8}
+set MD0u       {0.42     0.5    1    pfet_01v8}
+set MI0tp      {1        0.35   1    pfet_01v8_lvt}
+set MI0tn      {0.5      0.35   1    nfet_01v8_lvt}
+set MD1n       {0.5      0.35   1    nfet_01v8_lvt}
+set MD1p       {0.42     0.5    1    pfet_01v8}
+set MD1u       {0.42     0.5    1    pfet_01v8}
+set MI1tp      {1        0.35   1    pfet_01v8_lvt}
+set MI1tn      {0.5      0.35   1    nfet_01v8_lvt}
+set MD2n       {0.5      0.35   1    nfet_01v8_lvt}
+set MD2p       {0.42     0.5    1    pfet_01v8}
+set MD2u       {0.42     0.5    1    pfet_01v8}
+set MI2tp      {1        0.35   1    pfet_01v8_lvt}
+set MI2tn      {0.5      0.35   1    nfet_01v8_lvt}
+set MD3n       {0.5      0.35   1    nfet_01v8_lvt}
+set MD3p       {0.42     0.5    1    pfet_01v8}
+set MD3u       {0.42     0.5    1    pfet_01v8}
+set MI3tp      {1        0.35   1    pfet_01v8_lvt}
+set MI3tn      {0.5      0.35   1    nfet_01v8_lvt}
+set dummies     1     ;# dummy fingers at each end of a matched row
+set row_width   100.0 ;# widest row of a matched group (um)
+
+# ---- Spacings (um) -----------------------------------------------------------
+set clear       0.8     ;# tap ring centre line to a strip's wiring
+set region_gap  3.0     ;# ring to ring between wells of other nets
+set device_gap  0.6     ;# devices side by side in a strip
+set band        40.0    ;# width kept clear for the metal3 lines
+set out         build/layout/gmneg
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# ---- Plan --------------------------------------------------------------------
+# Each group adds strips: {region key mode kind instances order}. An instance
+# is one generator device: {name model w l cols gates sides}.
+set plan {}
+
+proc plan {region key mode kind instances {order {}}} {
+    global plan
+    lappend plan [list $region $key $mode $kind $instances $order]
+}
+
+proc size {device} { global $device; return [set $device] }
+proc model {device} { return [lindex [size $device] 3] }
+
+proc even {device} {
+    lassign [finger [size $device]] w l nf
+    if {$nf % 2} { error "$device: nf $nf must be even" }
+    return [expr {$nf / 2}]
+}
+
+# one device alone: every finger on its source and drain
+proc alone {device drain gate source {dummies 0} {side b}} {
+    lassign [finger [size $device]] w l nf
+    set list {}
+    for {set f 0} {$f < $nf} {incr f} { lappend list [list $drain $gate $side] }
+    lassign [fingers $source $list $source $dummies] c g s
+    return [list X$device [model $device] $w $l $c $g $s]
+}
+
+# labels spread evenly along a line, each centred: {label count ...}
+proc spread {counts} {
+    set marks {}
+    set i 0
+    foreach {label count} $counts {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend marks [list [expr {($k + 0.5) / $count}] $i $label]
+        }
+        incr i
+    }
+    set order {}
+    foreach m [lsort -real -index 0 [lsort -integer -index 1 $marks]] { lappend order [lindex $m 2] }
+    return $order
+}
+
+# row r's share of {label count ...} over rows; the remainders go round
+# the rows in turn from row start
+proc share {counts r rows {start 0}} {
+    set out {}
+    set next $start
+    foreach {label count} $counts {
+        set extra [expr {$count % $rows}]
+        set n [expr {$count / $rows + (($r - $next) % $rows < $extra)}]
+        if {$n > 0} { lappend out $label $n }
+        set next [expr {($next + $extra) % $rows}]
+    }
+    return $out
+}
+
+# two-finger units sharing a drain column, on a common source
+proc units {sequence table} {
+    set list {}
+    foreach u $sequence {
+        lassign [dict get $table $u] drain gate side
+        lappend list [list $drain $gate $side] [list $drain $gate $side]
+    }
+    return $list
+}
+
+# ---- Groups ------------------------------------------------------------------
+# cross-coupled pair of cell k, ABBA on its tail node
+proc pair {k} {
+    global dummies row_width
+    same M${k}a M${k}b
+    lassign [finger [size M${k}a]] w l nf
+    set units [even M${k}a]
+    set per_row [expr {(int(($row_width - 0.65) / ($l + 0.29)) - 2*$dummies) / 4}]
+    set rows [expr {int(ceil(double($units) / $per_row))}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set n [expr {($units * ($r + 1)) / $rows - ($units * $r) / $rows}]
+        lassign [interdigitate cs$k {xp xn t} {xn xp b} $n $dummies] c g s
+        plan vwell pair$k.$r inner p [list [list XM$k.$r [model M${k}a] $w $l $c $g $s]] \
+            [list xp cs$k xn]
+    }
+}
+
+# tails of the four cells and the replica and well-loop copies, two rows
+proc tails {} {
+    global dummies
+    set table {T0 {cs0 vtail t} T1 {cs1 tg1 t} T2 {cs2 tg2 b} T3 {cs3 tg3 b}
+               RT {csr vtail t} WT {satsense vtail t}}
+    set devices {T0 MT0 T1 MT1 T2 MT2 T3 MT3 RT MRT WT MWT}
+    lassign [finger $::MT0] w l nf
+    foreach {u d} $devices {
+        lassign [finger [size $d]] wd ld
+        if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: tail fingers differ from MT0" }
+        set count($u) [even $d]
+    }
+    set counts {}
+    foreach {u d} $devices { lappend counts $u $count($u) }
+    foreach r {0 1} {
+        set list [units [spread [share $counts $r 2]] $table]
+        lassign [fingers vdd $list vdd $dummies] c g s
+        plan vdd tail$r inner p [list [list XT$r [model MT0] $w $l $c $g $s]] \
+            {vdd cs0 cs1 cs2 cs3 csr satsense}
+    }
+}
+
+# loads of the four cells with the replica load and the bias diode; odd
+# devices take the row ends, and the halves of a pair their odd units in
+# different rows
+proc loads {} {
+    global dummies row_width
+    set table {L0a {xp vbl b} L0b {xn vbl b} L1a {xp lg1 b} L1b {xn lg1 b}
+               L2a {xp lg2 b} L2b {xn lg2 b} L3a {xp lg3 b} L3b {xn lg3 b}
+               RL {vtail vbl b} N {vbl vbl b}}
+    set devices {L0a ML0a L0b ML0b L1a ML1a L1b ML1b L2a ML2a L2b ML2b
+                 L3a ML3a L3b ML3b RL MRL N MN}
+    lassign [finger $::ML0a] w l nf
+    set counts {}
+    set singles {}
+    set total 0
+    foreach {u d} $devices {
+        lassign [finger [size $d]] wd ld nd
+        if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: load fingers differ from ML0a" }
+        lappend counts $u [expr {$nd / 2}]
+        if {$nd % 2} { lappend singles $u }
+        incr total $nd
+    }
+    set per_row [expr {int(($row_width - 0.29) / ($l + 0.29)) - 2*$dummies}]
+    set rows [expr {max(2, int(ceil(double($total) / $per_row)), ([llength $singles] + 1) / 2)}]
+    set offset [expr {(([llength $singles] + 1) / 2) % $rows}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set list [units [spread [share $counts $r $rows $offset]] $table]
+        set start vss
+        set first [lindex $singles [expr {2*$r}]]
+        set last  [lindex $singles [expr {2*$r + 1}]]
+        if {$first ne ""} {
+            set list [linsert $list 0 [dict get $table $first]]
+            set start [lindex [dict get $table $first] 0]
+        }
+        if {$last ne ""} { lappend list [dict get $table $last] }
+        lassign [fingers vss $list $start $dummies] c g s
+        plan nmos load$r outer n [list [list XL$r [model ML0a] $w $l $c $g $s]] {xp vss xn}
+    }
+}
+
+# replica pair, its diode mirror and the push mirrors
+proc replica {} {
+    global dummies
+    plan vwell replica inner p [list [alone MR rd vcm csr $dummies t]] {csr rd}
+    same MRD MRM
+    lassign [finger [size MRD]] w l nf
+    lassign [interdigitate vss {rd rd t} {rpush rd t} [even MRD] $dummies] c g s
+    plan nmos mirror inner n [list [list XRD [model MRD] $w $l $c $g $s]] {rd vss rpush}
+    plan vdd push outer p [list [alone MRQ vtail rpush vdd $dummies] \
+        [alone MRP rpush rpush vdd $dummies] [alone MWM vwell rpush vdd $dummies]]
+}
+
+# n-well loop: sense mirror and clamp (its tail copy sits with the tails)
+proc well_loop {} {
+    global dummies row_width
+    lassign [finger [size MWD]] w l nf
+    lassign [finger [size MWS]] ws ls
+    if {abs($ws - $w) > 1e-6 || $ls != $l} { error "MWS: fingers differ from MWD" }
+    set table {D {satsense satsense b} S {vwell satsense b}}
+    set counts {}
+    set singles {}
+    set total 0
+    foreach {u d} {D MWD S MWS} {
+        set nd [lindex [finger [size $d]] 2]
+        lappend counts $u [expr {$nd / 2}]
+        if {$nd % 2} { lappend singles $u }
+        incr total $nd
+    }
+    set per_row [expr {int(($row_width - 0.29) / ($l + 0.29)) - 2*$dummies}]
+    set rows [expr {int(ceil(double($total) / $per_row))}]
+    # odd devices take the ends of the first row
+    for {set r 0} {$r < $rows} {incr r} {
+        set list [units [spread [share $counts $r $rows]] $table]
+        set start vss
+        if {$r == 0 && [llength $singles] > 0} {
+            set first [dict get $table [lindex $singles 0]]
+            set list [linsert $list 0 $first]
+            set start [lindex $first 0]
+        }
+        if {$r == 0 && [llength $singles] > 1} { lappend list [dict get $table [lindex $singles 1]] }
+        lassign [fingers vss $list $start $dummies] c g s
+        plan nmos sense$r outer n [list [list XW$r [model MWD] $w $l $c $g $s]]
+    }
+    plan vwell clamp outer p [list [alone MWC vwell vwell vdd]]
+}
+
+# DAC: mirror units in one array; the LSB shares its drain with a unit of
+# MD at the centre of the array
+proc dac {} {
+    global dummies row_width
+    set table {B {ib ib b} D {vbl ib b} D1 {vbl dg1 b} D2 {vbl dg2 b} D3 {vbl dg3 b}
+               C {vbl dg0 b}}
+    lassign [finger [size MB]] w l nf
+    foreach d {MD MD0 MD1 MD2 MD3} {
+        lassign [finger [size $d]] wd ld
+        if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: DAC fingers differ from MB" }
+    }
+    if {[lindex [finger [size MD0]] 2] != 1} { error "MD0 must be one unit" }
+    set nb [lindex [finger [size MB]] 2]
+    set nd [expr {[lindex [finger [size MD]] 2] - 1}]
+    set sequence [spread [list B [expr {$nb/2}] D [expr {$nd/2}] \
+        D1 [even MD1] D2 [even MD2] D3 [even MD3]]]
+    set middle [expr {[llength $sequence] / 2}]
+    set sequence [linsert $sequence $middle C]
+    set total [llength $sequence]
+    set per_row [expr {int(($row_width - 0.65) / ($l + 0.29)) - 2*$dummies - 1}]
+    set array_rows [expr {max(1, int(ceil(2.0 * $total / $per_row)))}]
+    # an odd count of rows keeps the LSB unit at the centre of the middle row
+    if {$array_rows % 2 == 0} { incr array_rows }
+    set done 0
+    for {set r 0} {$r < $array_rows} {incr r} {
+        set n [expr {($total * ($r + 1)) / $array_rows - $done}]
+        set list {}
+        foreach u [lrange $sequence $done [expr {$done + $n - 1}]] {
+            if {$u eq "C"} {
+                lappend list {vbl dg0 b} {vbl ib b}
+            } else {
+                lassign [dict get $table $u] drain gate side
+                lappend list [list $drain $gate $side] [list $drain $gate $side]
+            }
+        }
+        set start vdd
+        if {$r == $array_rows / 2} {
+            if {$nb % 2} { set list [linsert $list 0 {ib ib b}]; set start ib }
+            if {$nd % 2} { lappend list {vbl ib b} }
+        }
+        incr done $n
+        lassign [fingers vdd $list $start $dummies] c g s
+        plan vdd dac$r outer p [list [list XA$r [model MB] $w $l $c $g $s]]
+    }
+}
+
+# gain and trim switches with their inverters
+proc switches {} {
+    set p {}; set n {}
+    foreach k {1 2 3} {
+        set g g[expr {$k-1}]
+        lappend p [alone MI${k}p  ${g}b $g    vdd]
+        lappend n [alone MI${k}n  ${g}b $g    vss]
+        lappend n [alone MS${k}tn vtail $g    tg$k]
+        lappend p [alone MS${k}tp tg$k  ${g}b vtail]
+        lappend p [alone MS${k}tu tg$k  $g    vdd]
+        lappend n [alone MS${k}ln vbl   $g    lg$k]
+        lappend p [alone MS${k}lp lg$k  ${g}b vbl]
+        lappend n [alone MS${k}ld lg$k  ${g}b vss]
+    }
+    plan vdd gain_p outer p $p
+    plan nmos gain_n outer n $n
+    set p {}; set n {}
+    foreach k {0 1 2 3} {
+        lappend n [alone MD${k}n  ib    t$k   dg$k]
+        lappend p [alone MD${k}p  dg$k  t${k}b ib]
+        lappend p [alone MD${k}u  dg$k  t$k   vdd]
+        lappend p [alone MI${k}tp t${k}b t$k  vdd]
+        lappend n [alone MI${k}tn t${k}b t$k  vss]
+    }
+    plan vdd trim_p outer p $p
+    plan nmos trim_n outer n $n
+}
+
+# ---- Strips ------------------------------------------------------------------
+# Devices sit left to right on one line from x0; tracks and straps run at
+# least the band wide, so that any metal3 line in the band meets them.
+proc strip {key mode kind instances order yb} {
+    global x0 band device_gap strap_pitch track_pitch
+    set outer [expr {$mode eq "outer"}]
+    set present {}
+    foreach inst $instances { lappend present {*}[lindex $inst 4] }
+    set kept {}
+    foreach n $order { if {$n in $present} { lappend kept $n } }
+    set order $kept
+    set x [expr {$x0 + 0.6}]
+    set places {}
+    set track_nets $order; set strap_nets {}; set wmax 0; set rhmax 0
+    foreach inst $instances {
+        lassign $inst name model w l cols gates sides
+        lassign [row_size $kind $w $l [llength $gates] $outer] rw rh
+        lappend places $x
+        set x [expr {$x + $rw + $device_gap}]
+        foreach c $cols { if {$c ni $track_nets} { lappend track_nets $c } }
+        foreach g $gates side $sides {
+            if {$g ne "tie" && [list $side $g] ni $strap_nets} { lappend strap_nets [list $side $g] }
+        }
+        set wmax  [expr {max($wmax, $w)}]
+        set rhmax [expr {max($rhmax, $rh)}]
+    }
+    set x1 [expr {max($x - $device_gap + 0.6, $x0 + $band)}]
+    lassign [row_offsets $kind] dx dy pad
+    set below 0; set above 0
+    foreach s $strap_nets { if {[lindex $s 0] eq "b"} { incr below } else { incr above } }
+    set y [expr {$below ? $yb + 0.2 + ($below-1)*$strap_pitch + $pad - $dy : $yb}]
+    set yp [expr {$y + $dy - $pad}]
+
+    if {$outer} {
+        set straps {}
+        set i 0
+        foreach s $strap_nets {
+            set g [lindex $s 1]
+            dict set straps $g [expr {$yp - $i*$strap_pitch}]
+            shape $g $x0 [expr {[dict get $straps $g]-0.2}] $x1 [expr {[dict get $straps $g]+0.2}]
+            incr i
+        }
+        set tracks {}
+        set yc [q [expr {$y + $dy + $wmax + 0.85}]]
+        foreach n $track_nets {
+            dict set tracks $n $yc
+            shape $n $x0 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]
+            set yc [expr {$yc + $track_pitch}]
+        }
+        set top [expr {$yc - $track_pitch + 0.25}]
+        foreach inst $instances xi $places {
+            lassign $inst name model w l cols gates sides
+            row $name $kind $w $l $cols $gates $sides $xi $y {} \
+                [list model $model outer 1 span [list $x0 $x1] tracks $tracks straps $straps]
+        }
+    } else {
+        if {[llength $instances] != 1} { error "strip $key: one device an inner strip" }
+        lassign [lindex $instances 0] name model w l cols gates sides
+        row $name $kind $w $l $cols $gates $sides [lindex $places 0] $y $order \
+            [list model $model span [list $x0 $x1]]
+        set top [expr {$y + $rhmax}]
+        if {$above} { set top [expr {max($top, $y + $dy + $w + $pad + ($above-1)*$strap_pitch + 0.2)}] }
+    }
+    return [list $x0 $yb $x1 $top]
+}
+
+# ---- Cell --------------------------------------------------------------------
+file mkdir [file dirname $out]
+load gmneg
+set x0 0.0
+
+foreach k {0 1 2 3} { pair $k }
+tails
+loads
+replica
+well_loop
+dac
+switches
+
+# regions bottom to top: well {tap kind, ring net, deep n-well} and strips
+# (patterns in key order). A region of NMOS whose bulk is not vss takes a
+# deep n-well: {p BULK 1}.
+set order {
+    nmos  {p vss   0}  {trim_n gain_n sense* mirror load*}
+    vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica clamp}
+    vdd   {n vdd   0}  {tail* push dac* gain_p trim_p}
+}
+foreach entry $plan { dict set strips [lindex $entry 1] $entry }
+if {[dict size $strips] != [llength $plan]} { error "strip keys repeat" }
+
+# deep n-well beyond the ring, and its n-well frame tied to vdd
+set deep_margin [expr {$tap_width/2 + 0.6 + 1.3}]
+proc deep_well {x0 y0 x1 y1} {
+    global deep_margin
+    set dx0 [expr {$x0 - $deep_margin}]; set dy0 [expr {$y0 - $deep_margin}]
+    set dx1 [expr {$x1 + $deep_margin}]; set dy1 [expr {$y1 + $deep_margin}]
+    rect dnwell $dx0 $dy0 $dx1 $dy1
+    rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy0+1.3}]
+    rect nwell [expr {$dx0-0.7}] [expr {$dy1-1.3}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
+    rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx0+1.3}] [expr {$dy1+0.7}]
+    rect nwell [expr {$dx1-1.3}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
+    ring vdd n [expr {$dx0+0.3}] [expr {$dy0+0.3}] [expr {$dx1-0.3}] [expr {$dy1-0.3}]
+}
+
+set yr 0.0
+set placed 0
+foreach {region well keys} $order {
+    lassign $well kind net deep
+    set expanded {}
+    foreach pattern $keys {
+        lappend expanded {*}[lsort -dictionary [lsearch -all -inline -glob [dict keys $strips] $pattern]]
+    }
+    if {$expanded eq ""} continue
+    # other wells keep 4.5 um from a deep n-well
+    if {$deep && $placed} { set yr [expr {$yr + $deep_margin + 5.0}] }
+    set r0 $yr
+    set r1 [expr {$x0 - $clear}]
+    foreach key $expanded {
+        lassign [dict get $strips $key] reg k mode dk instances o
+        if {$reg ne $region} { error "strip $key belongs to $reg" }
+        lassign [strip $key $mode $dk $instances $o [expr {$yr + $clear}]] bx0 by0 bx1 by1
+        ring $net $kind [expr {$bx0-$clear}] $yr [expr {$bx1+$clear}] [expr {$by1+$clear}]
+        if {$kind eq "n"} {
+            rect nwell [expr {$bx0-$clear-0.5}] [expr {$yr-0.5}] [expr {$bx1+$clear+0.5}] [expr {$by1+$clear+0.5}]
+        }
+        set yr [expr {$by1 + $clear}]
+        set r1 [expr {max($r1, $bx1 + $clear)}]
+        incr placed
+    }
+    if {$deep} {
+        deep_well [expr {$x0 - $clear}] $r0 $r1 $yr
+        set yr [expr {$yr + $deep_margin + 5.0 - $region_gap}]
+    }
+    set yr [expr {$yr + $region_gap}]
+}
+if {$placed != [llength $plan]} { error "placed $placed of [llength $plan] strips" }
+
+# ---- Metal3 lines ------------------------------------------------------------
+# One line a net over all its pieces and its tap rings, in the band.
+set span {}
+foreach s $shapes {
+    lassign $s n sx0 sy0 sx1 sy1
+    set yc [expr {($sy0 + $sy1) / 2}]
+    if {[dict exists $span $n]} {
+        lassign [dict get $span $n] a b c
+        dict set span $n [list [expr {min($a,$yc)}] [expr {max($b,$yc)}] [incr c]]
+    } else {
+        dict set span $n [list $yc $yc 1]
+    }
+}
+foreach e $edges {
+    lassign $e n ex0 ex1 ey
+    if {![dict exists $span $n]} continue
+    lassign [dict get $span $n] a b c
+    dict set span $n [list [expr {min($a,$ey)}] [expr {max($b,$ey)}] [incr c]]
+}
+set lines {}
+set apart {{xp xn}}   ;# lines kept three pitches apart
+foreach n [lsort [dict keys $span]] {
+    lassign [dict get $span $n] a b c
+    if {$c < 2} continue
+    set y0 [expr {$a - 0.45}]
+    set y1 [expr {$b + 0.45}]
+    set blocked {}
+    foreach line $lines {
+        lassign $line ln lx la lb
+        set gap [expr {[list $ln $n] in $apart || [list $n $ln] in $apart ? 3.2 : 0.8}]
+        if {$ln ne $n && $la < $y1 + 0.5 && $y0 - 0.5 < $lb} {
+            lappend blocked [list [expr {$lx - $gap}] [expr {$lx + $gap}]]
+        }
+    }
+    set found ""
+    for {set x [expr {$x0 + 1.0}]} {$x <= $x0 + $band - 1.0} {set x [expr {$x + 0.05}]} {
+        set free 1
+        foreach range $blocked {
+            if {[lindex $range 0] < $x && $x < [lindex $range 1]} { set free 0; break }
+        }
+        if {$free} { set found [q $x]; break }
+    }
+    if {$found eq ""} { error "no room in the band for the metal3 line of $n" }
+    vertical $n $found $y0 $y1
+    lappend lines [list $n $found $y0 $y1]
+}
+
+# ---- Ports -------------------------------------------------------------------
+set i 1
+foreach n {vdd vss xp xn vcm ib g0 g1 g2 t0 t1 t2 t3} {
+    set piece {}
+    foreach s $shapes { if {[lindex $s 0] eq $n} { set piece $s; break } }
+    if {$piece eq ""} { error "port $n has no metal2" }
+    lassign $piece n sx0 sy0 sx1 sy1
+    box values [q $sx0]um [q $sy0]um [q [expr {$sx0+1.0}]]um [q $sy1]um
+    label $n c metal2
+    port make $i
+    incr i
+}
+
+select top cell
+lassign [box values] bx0 by0 bx1 by1
+puts "gmneg: [q [expr {($bx1 - $bx0) * 0.005}]] x [q [expr {($by1 - $by0) * 0.005}]] um"
+
+gds write $out.gds
+quit -noprompt

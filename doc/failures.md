@@ -1,0 +1,199 @@
+# Design failures
+
+Each failure met while designing blongm: what failed, its cause, its fix. Figures
+come from schematic simulations (ngspice, SKY130 models) of the bench named.
+
+## ota (first cut)
+1. **The CMFB loop gain read nonsense when the loop was broken at vbp with a large
+   inductor and a coupled source** (unity gain at 1.7 MHz, -231 deg; block bench
+   ota_loops). Cause: the error amplifier's output is high impedance and its real load
+   is the PMOS n-well; the series break unloaded it. Fix: the block bench reads the loop
+   from the node impedance (T = Z_open/Z_closed - 1); the whole-circuit loop bench
+   (stab) cuts the net with a double-injection probe, which is exact at any impedance.
+2. **Without clamps the bulks ran past the forward-bias limit at ss_cold** (vbn 0.48 V,
+   PMOS forward bias 0.43 V; ota_op). Cause: the replica starves and the error
+   amplifier rails vbp low. Fix: diode clamps with gate = drain = bulk (MCN, MCP), now
+   0.277 V and 0.243 V at ss_cold.
+3. **The output common mode sat 5.7 mV above vcm** (ota_op, tt). Cause: unequal drain
+   voltages in the error amplifier (0.27 V against 0.46 V). Fix: W_p/W_n set from the
+   zero-bias trip point, which moved vbp to 0.43 V: +1.7 mV now.
+4. **The first W_p/W_n railed the outputs at ff_hot** (both bulks at zero bias; ota_op).
+   Cause: PMOS relatively too strong. Fix: W_p set so the zero-bias trip point equals
+   vcm at tt. It still railed at ff_hot while vcm's replica was not a scaled copy of the
+   OTA's inverter (integration, item 2).
+
+## gmneg (first cut)
+1. **The trim had no effect: code 0 gave the same g_n as code 15** (gmneg_gn). Cause: the
+   DAC's gate switches were single NMOS passes with bulk on vss and source at the bias
+   line (about 0.4 V): they did not conduct, and the gates stayed near vdd. Fix: a
+   transmission gate (PMOS pass on the complement of t) and an inverter per bit.
+2. **The pair, first 24 um per unit, was short of current at ss_cold** (137 of 218 nA with
+   the tail fully on: g_n 45% of target, xp 15 mV low, trim dead; gmneg_op, gmneg_gn).
+   Fix: 64 um per unit.
+3. **The noise factor read 21** (gmneg_noise). Cause: the single-ended short-circuit
+   current held the common-mode noise of the tails, vtail and vbl. Fix: the bench
+   measures the differential current per side.
+4. **A trial sizing read a false 21 mV common-mode error after 40 us** (gmneg_op). Cause:
+   the transient started from zero volts and had not settled. Fix: the bench starts from
+   the operating point; the start-up from a supply ramp is the whole circuit's startup
+   bench.
+5. **gm2/gm1 is 0.92 against the noise budget's 0.8** (gmneg_noise). Not fixed: narrower
+   loads cost DAC headroom at ss_cold. Noise still meets its row (34.0 uV at tt).
+6. **g_n is positive at ff_hot** (-15.6 uS; gmneg_gn). Cause: gate and drain of the pair
+   both sit at the common mode, so throttling the pair by its source puts it in triode.
+   Open: it needs a threshold knob on the pair (second review, case 1).
+
+## ota (corner closure)
+1. **Bulk bias alone could not give gm >= 55 uS at ss_cold within 5 uA at tt** (single-device
+   runs at tt and ss_cold). Cause: the lvt NMOS carries 0.5 nA/um at ss_cold with 0.28 V of
+   forward bias and 1.75 to 1.9 nA/um at tt with none, so holding 5 uA at tt caps gm at
+   ss_cold near 27 to 36 uS (S >= 0.42). Fix: a header shared by both inverters sets their
+   current from a replica loop, a footer is the CMFB's actuator, and both bulks become fixed
+   diode biases from ib.
+2. **The block bench's vcm moved with its loads** (ota_op, ss_cold: +54 mV). Cause: the 800 kOhm
+   loads to vcm fed the bench's diode replica. Fix: loads and inputs go to a buffered copy.
+3. **The CMFB oscillated** (ota_op, tt: a 55 us relaxation, outputs swinging 0.06 to 0.59 V).
+   Cause: its loop bandwidth of several MHz lay far above the 86 kHz output pole. Fix: Miller
+   capacitors from vf to the outputs and a 40 nA error amplifier.
+4. **The output common mode sat 3 to 9 mV off** (ota_op, tt and ss_cold). Cause: unequal drain
+   voltages in the error amplifier (vf against eb). Fix: footer and mirror resized: at most
+   3.7 mV.
+5. **L = 2 um on both inverter devices cut the bandwidth** (half-circuit model from the block's
+   Y-parameters, then the whole amplifier's ac bench): C_in 32 pF and about 84 kHz at 18 dB.
+   Fix: NMOS L = 1 um. The whole amplifier still gave 93 kHz at ss_cold, because the inputs'
+   0.82 to 0.95 pF of C_gd lies across C_F; C_F is now 0.5 pF (cfb).
+6. **The header's gate settled in about 70 us at ss_cold** (ota_op), the header in deep triode
+   at the edge of its range. Fix: a wider PMOS (10 mV header drop): 43 us in the block.
+7. **vcm was slowed by the OTA's replica slice** (ota_op, ss_cold: about 20 us). Fix: MPR halved
+   to 72 um.
+8. **The header loop's probe read |L| = 0.65 at 1 GHz** (ota_loops, ff_hot), so the margin
+   routine refused the sweep. Cause: capacitive feedthrough. Fix: that probe sweeps to 10 MHz
+   (block bench and the whole amplifier's stab bench).
+9. **S misses 0.3 at three points** (ota_ac: 0.307 at ss_cold, 0.352 at (ff, 70 C, 0.55 V),
+   0.302 at tt 70 C/0.55 V; within 0.45). Three attempts: NMOS L = 2 (S 0.293, C_in 32 pF,
+   84 kHz modelled), a header target of 17 ib (S 0.297, the header loop saturates), PMOS
+   width 2300 um (kept, 0.307).
+10. **MPR and MCP below 4 U_T** (ota_op, 70 C and the fast points): MPR's drain sits on vh
+   (V_SD down to about 3 mV at ff_hot); MCP's V_SD equals its 63 to 66 mV bias at ff/70 C.
+   Open; the header, footer, MHR and MTE may enter triode by design.
+
+## cgmref (corner closure)
+1. **I_B followed the supply in the two-branch core** (cgmref_op: +-4.2% at tt, +-5.3% at
+   ss_cold over 0.55 to 0.65 V) and gm·R_S ran 1.16 to 1.61 over the corners. Cause: the K
+   device's drain followed vdd, and the gm device and the K device had unequal V_SD. Fix: a
+   three-branch core whose gm and K devices drain onto NMOS gate-level nodes (c, kdrain):
+   +-1.0% at most, gm·R_S 1.33 to 1.36.
+2. **R_S between the gm device's gate and drain pushed I_B up 2.1x at ff_hot** (prototype).
+   Cause: the gm device's V_SD equals the K device's V_SG, 21 mV there. Fix: R_S in the K
+   device's source.
+3. **The rnet switch replica in R_S made up 21 to 57% of R_S** (prototype). Cause: no node of
+   the new chain sits near vcm, so the replica's V_GS was about zero. Fix: removed; the rnet
+   switch share left uncompensated is 0.26%, and changes by at most 0.17% (rnet_r).
+4. **The three-branch loop relaxation-oscillated** (cgmref_startup, tt; loop gain 30 dB with
+   20 fF on kdrain). Fix: 2.6 pF MIM from kdrain to vdd, which also lifts kdrain during the
+   supply ramp so that the core starts by itself.
+5. **A sum of two mirrored cores cancelled the supply drift (+-0.4%) but had a latched 26 uA
+   state** (cgmref_startup, ss_cold and ff_hot). Dropped.
+6. **The start-up never turned off at ff_hot** (s at 0.58 V, I_B 463 nA) with a strong lvt
+   pull-up. Fix: MS2's gate on vss, 0.42/20 um; MS3 16 um wide.
+7. **sigma(I_B) is 3.24% over 300 samples at tt** (cgmref_op; 1.3% budgeted). Cause: R_S
+   mismatch (1.77% alone) and the NMOS mirrors in weak inversion. Three attempts: 150 um2
+   core devices as separate instances; 640 um2 NMOS mirrors (broke start-up, reverted);
+   the 40/4 mirrors kept. Open.
+8. **The reference settles 8.7 to 14.2 us after the ramp** (cgmref_startup; 5 us budgeted).
+   Three attempts: a follower lifting kdrain; a pass tying kdrain to c (left a high-current
+   state with the start-up stuck on); the compensation capacitor to c (30 deg of margin).
+   Kept: the capacitor to vdd. Open.
+
+## gmneg (corner closure)
+1. **The self-biased replica (its drain on vtail) had V_SD near zero at ff_hot and g_n near
+   zero** (gmneg_rs). Fix: the replica drains into a diode (MRD) near vcm, mirrored into vtail
+   against the unit sink.
+2. **A half-width tail copy gave 60/38 instead of 1/2** (gmneg_rs, tt; narrow-width effect) and
+   forward-biased the well at tt. Fix: equal geometry, ratios by fingers.
+3. **A well clamp from csr loaded the replica with 24 nA and the cell tails ran 30% high**
+   (gmneg_rs, tt). Fix: the clamp from vdd.
+4. **L = 1 tails lost 13% of their current between 0.16 and 0.35 V of V_SD**, pushing the well
+   past 0.3 V of forward bias at ss_cold (gmneg_rs). Fix: tails L = 2, mirrors L >= 2, the well
+   loop's ratio 0.7, the clamp 1.68/1.
+5. **lvt switches at V_GS = 0 leaked about 15 nA each into vtail at ff_hot** (gmneg_op). Fix:
+   standard-Vt switches wherever a switch rests at V_GS = 0.
+6. **The replica loop had 18.6 deg of margin with MRD 110/4** (gmneg_loop, tt). Fix: 27.5/1,
+   61 deg.
+7. **The well loop took 90 us to settle** (gmneg_loop, tt). Fix: three times the currents and a
+   ratio of 0.7: 24 us. With 5/20 loads the bias vbl slowed the whole amplifier's start-up to
+   74 us; 3/12 loads give 47.6 us.
+8. **Separate L for the cell loads and the bias diode MN gave 12 to 13 mV of vx_err** (gmneg_op).
+   Fix: one geometry for every load.
+9. **gmneg_op latched differentially at ff_hot with 90 kOhm per side** (the bench, not the
+   circuit: g_n of 13.4 uS exceeds 1/90 kOhm). Fix: the bench holds the differential mode with
+   20 kOhm across xp/xn, which leaves the common mode alone.
+10. **g_n·R_S drifts -5.9% at (ss, 0 C, 0.55 V) and -6.5% at (ff, 70 C, 0.55 V)** (gmneg_rs;
+   +-4% budgeted; tt -3.8/+1.8%). Cause: the pair's n-well moves +147 to -112 mV within one
+   corner while the reference's gm device stays at zero body bias, so n no longer cancels.
+   Three attempts: DAC L 4 to 8 (off-bit leakage gone, drift 9% to 7%); the three-branch
+   reference with equal V_SD (6%); 3/12 loads and a well-loop ratio of 0.7 (tt within budget,
+   two points out). Open: the reference's gm device would need the pair's body bias.
+11. **The LSB spreads 1.57 to 2.20% at ss_cold and ff_hot** (gmneg_gn; 1.8 to 2.0% budgeted; tt
+   1.87 to 1.91%). Cause: the DAC's on-state V_SG is small at the fast corner, so off bits
+   leak. Three attempts: standard-Vt pull-ups; DAC L = 8; a longer L, limited by MN6's V_DS at
+   ss_cold (97 mV). Open.
+
+## cgmref, rnet, cfb (first cut)
+1. **I_B came out at 1.4 nA** (cgmref_op). Cause: the last unit of the R_S chain was left
+   unconnected. Fix: the chain is closed.
+2. **I_B was 228 nA at ff_hot with K = 8 and W = 4 um** (cgmref_op). Cause: the unit device's
+   V_SD equals the K device's V_SG and fell to 23 mV: triode. Fix: K = 4, W = 2 um (199 nA;
+   still 2x tt, open).
+3. **A pfet_01v8_lvt gain switch would move 130x over the corners** (its V_SG is vcm, in
+   weak inversion; rnet_r). Fix: native nfet_03v3_nvt switches with the gate at vdd, in
+   strong inversion: -31%/+40%.
+4. **A single native off-switch leaked** (on/off 3e3 to 6e4 at ff_hot; the three off
+   branches would add 0.7 to 1.4% at 0 dB; rnet_r). Fix: T-switches whose middle node is
+   held at vcm when off.
+5. **The rnet bench read R_F 2% wrong from a 1 mV DC step** (rnet_r). Cause: tens of pA of
+   switch junction leakage. Fix: a small-signal AC measurement at the virtual ground.
+6. **The computed poly resistance was 2% low against the model** (rnet_r). Fix: the tail
+   units were trimmed in simulation to the branch totals at tt.
+
+## Integration (whole amplifier, first cut)
+1. **The first loop-gain reading at 18 dB gave 37 deg, with |L(0)| = 1.25** (pm bench, tt).
+   Cause: the bench's input EMF kept its AC excitation while the double-injection probes
+   ran, so the amplifier's own output was taken for the loop's return. Fix: the probes
+   alone excite the loop (the EMF's AC magnitude is zero during loop runs): 91.3 deg.
+2. **The OTA's outputs railed at ff_hot in its block bench** (ota_op: output CM 268 mV
+   high). Cause: vcm's replica inverter had another shape than the OTA's inverter, so
+   its trip point (0.322 V) was not the OTA's (0.338 V). Fix: the replica is a 1/22 copy
+   of the OTA's inverter (n 20/1, p 9.55/1.25, bulks at the rails): vcm 286, 231, 338 mV.
+   The OTA still runs 65 mV high at ff_hot, at 36 uA, with both bulks at zero bias (open).
+3. **vx_err_mv read 4e-8 mV** (ac bench). Cause: it read the virtual ground's vectors of
+   the last AC run, not the operating point. Fix: an operating point is run first.
+4. **The trimmed gain moves -9.3% to +2.6% over 0.55 to 0.65 V and 0 to 70 C at tt** (ac
+   bench; row gain_err_18db). Cause, as far as measured: I_B moves +-6.6% per 50 mV of
+   supply (92.3, 99.4, 105.6 nA at 0.55, 0.6, 0.65 V, whole circuit at tt) and the
+   transconductor's DM admittance at the virtual ground moves +-1.2 uS with it; S = 0.3
+   turns that into gain. Which devices make I_B follow the supply is not yet isolated
+   (suspects: cgmref's L = 0.5 um core and the mirrors, whose drain voltages follow vdd).
+   Open (stage 2).
+5. **Under mismatch, 14 of 16 samples report "trim out of range"** (ac bench, row
+   gain_err_18db_mismatch). Cause: I_B alone varies by 15.9% (one sigma; 44 to 144 nA over
+   300 samples of the cgmref_op block bench at tt), most likely from cgmref's 1 um2 core
+   devices (W 2 um, L 0.5 um); the trim moves the gain by only +-3.5% because S is 0.3 at
+   tt (one sample spans 8.87 to 9.88 over the codes). Open (stage 2): larger core
+   devices at the same current density as the pair, and the range checked against the
+   mismatch spread (review R3).
+
+## ota layout (layout/ota.tcl, signoff run signoff/ota.toml)
+1. **Contacts at the tap-ring corners broke li.5** (drc: 20 in KLayout's deck, 40 in Magic's
+   rules). Cause: the ring's li strip was 0.2 um wide, so the corner contacts lacked their
+   0.08 um li overlap. Fix: li 0.33 um wide on the ring.
+2. **Via1 overlaps broke via.5a and met2.5** (drc, Magic: 1344 and 64). Cause: via1 sat on the
+   generator's 0.23 um metal1 columns and gate pads without the 0.03 um metal1 end overlap,
+   and the metal2 tracks stopped 0.015 um short of the end vias. Fix: a metal1 patch round
+   each via1, tracks extended 0.3 um past the end columns.
+3. **n-diffusion more than 15 um from a p-tap in the deep n-well (LU.2.1)** (drc on a trial
+   with doubled sizes, not the committed ones). Cause: one vbn ring round rows of unequal
+   height. Fix: a p-tap ring round each row, neighbours sharing an edge.
+4. **Unequal input-output coupling** (extracted netlist): outp-xn 50.6 fF against outn-xp
+   42.9 fF. Cause: the source track sat beside one drain track only. Fix: the source track
+   between the two drain tracks and the metal3 groups mirrored; both are 48.2 fF.
