@@ -153,7 +153,7 @@ for {set r 0} {$r < $rows_n} {incr r} {
     # shorter rows take more dummies, so that every row is alike in width
     set d [expr {$dummies_inverter + 2*($most_n - $u)}]
     lassign [interdigitate vsn $a $b $u $d] c g s
-    # source track between the drains: each output sees both inputs' straps alike
+    # source track between the drains, each drain beside one input's strap
     lassign [unit XN$r n [list $wn $ln] $c $g $s 0 $y vbn {outn vsn outp}] wN hN
     lappend names_n XN$r
     set y [expr {$y + $hN + 2*$clear}]
@@ -196,8 +196,9 @@ rect nwell [expr {$dx1-1.3}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy1+0.7
 ring vdd n [expr {$dx0+0.3}] [expr {$dy0+0.3}] [expr {$dx1-0.3}] [expr {$dy1-0.3}]
 
 # ---- Channel: metal2 buses ---------------------------------------------------
-# nets from below first, then both ways, then from above only; each input lies
-# between the other input and the output in phase with it, so both see alike
+# deep n-well nets lowest and the PMOS source highest, so that lines from below
+# and from above share places; each input lies between the other input and the
+# output in phase with it, with a free track either side of the four
 set buses {vbn vsn vss - outp xp xn outn - vdd vbp vh ve eb vf ib nd - vsp vcm vhr}
 set ybus [expr {$dy1 + 0.7 + 0.8 + $bus_height/2}]
 foreach n $buses {
@@ -206,7 +207,7 @@ foreach n $buses {
 }
 set ytw [expr {$ybus - $bus_pitch + $bus_height/2 + 0.8}]
 
-# ---- vbp n-well: PMOS inverters in ABBA rows, header and CMFB input --------
+# ---- vbp n-well: PMOS inverters in ABBA rows, header and CMFB input ----------
 lassign [finger $MP1] wp lp nfp
 set units_p [expr {$nfp / 2}]
 set most_p  [share $units_p 0 $rows_p]
@@ -278,7 +279,7 @@ lassign [finger $MNP] wq lq nfq
 if {$wd != $wq || $ld != $lq} { error "MND and MNP fingers differ" }
 lassign [chain [list [list vss nd nd b $nfd] [list vss vbp nd b $nfq]] 0] c g s
 lassign [row_size n $wd $ld [llength $g]] w h
-# ring 1.27 um clear of the vbp n-well beside it
+# ring about 1.3 um clear of the vbp n-well beside it
 set x [expr {$xA + 2.0}]
 unit XMND n [list $wd $ld] $c $g $s $x $ybase vss {nd vss vbp} {wide 1}
 set x [expr {$x + $w + 2*$clear}]
@@ -350,7 +351,8 @@ ring vss p $sx0 $sy0 $sx1 $sy1
 foreach n $buses {
     if {$n eq "-"} continue
     set y [dict get $bus $n]
-    lappend shapes [list $n [expr {$sx0+0.6}] [expr {$y-$bus_height/2}] [expr {$sx1-0.6}] [expr {$y+$bus_height/2}]]
+    lappend shapes [list $n [expr {$sx0+0.6}] [expr {$y-$bus_height/2}] \
+        [expr {$sx1-0.6}] [expr {$y+$bus_height/2}]]
 }
 # vss bus onto the ring's sides
 set y [dict get $bus vss]
@@ -420,9 +422,10 @@ proc down {name nets} {
 # capacitors: bottom plates straight down to their buses, top plates by metal4;
 # no other line comes within 1.6 um of these, so both outputs see alike
 set yb [expr {$yc + 0.5}]
-foreach {n x y0 y1} [list outp [expr {$xc1 + 4.0}]         [expr {[busy outp] - 0.4}] $yb \
-                          outn [expr {$xc2 + $capw - 4.0}] [expr {[busy outn] - 0.4}] $yb \
-                          vf   $xg                         [expr {[busy vf] - 0.4}]   [expr {$ym + 0.3}]] {
+set stubs [list outp [expr {$xc1 + 4.0}]         [expr {[busy outp] - 0.4}] $yb \
+                outn [expr {$xc2 + $capw - 4.0}] [expr {[busy outn] - 0.4}] $yb \
+                vf   $xg                         [expr {[busy vf] - 0.4}]   [expr {$ym + 0.3}]]
+foreach {n x y0 y1} $stubs {
     stub $n $x $y0 $y1
     foreach d {-0.8 0.8} { lappend verticals [list keep [expr {$x + $d}] [busy outp] $y1] }
 }
@@ -468,7 +471,8 @@ foreach n $buses {
 set i 1
 foreach n $ports {
     set y [busy $n]
-    box values [q [expr {$sx0+0.6}]]um [q [expr {$y-0.25}]]um [q [expr {$sx0+1.6}]]um [q [expr {$y+0.25}]]um
+    box values [q [expr {$sx0+0.6}]]um [q [expr {$y-0.25}]]um \
+        [q [expr {$sx0+1.6}]]um [q [expr {$y+0.25}]]um
     label $n c metal2
     port make $i
     incr i

@@ -206,9 +206,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ve}
 C {lab_pin.sym} 1420 1230 0 1 {name=l70 lab=eb}
-C {lab_pin.sym} 1380 1200 0 0 {name=l71 lab=outp}
+C {lab_pin.sym} 1380 1200 0 0 {name=l71 lab=cms}
 C {lab_pin.sym} 1420 1200 0 1 {name=l72 lab=vbp}
-T {Senses outp: W = 15.4, L = 2 (1/150 of MP1), 10 nA at tt.} 1490 1160 0 0 0.2 0.2 {}
+T {Senses the output common mode cms: W = 15.4, L = 2 (1/150 of MP1), 10 nA at tt.} 1490 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1420 0 0 {name=ME1B W=15.4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -216,7 +216,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1390 0 1 {name=l73 lab=ve}
 C {lab_pin.sym} 20 1450 0 1 {name=l74 lab=eb}
-C {lab_pin.sym} -20 1420 0 0 {name=l75 lab=outn}
+C {lab_pin.sym} -20 1420 0 0 {name=l75 lab=cms}
 C {lab_pin.sym} 20 1420 0 1 {name=l76 lab=vbp}
 T {Senses outn: copy of ME1A.} 90 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1420 0 0 {name=ME2A W=15.4 L=2 nf=1 mult=1
@@ -270,3 +270,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2280 0 0 {name=CC2 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1400 2250 0 1 {name=l95 lab=vf}
 C {lab_pin.sym} 1400 2310 0 1 {name=l96 lab=outn}
 T {Copy of CC1 to outn.} 1490 2240 0 0 0.2 0.2 {}
+T {Common-mode sense: two equal resistors from the outputs to cms. A sense pair driven from outp and outn} 0 2440 0 0 0.3 0.3 {}
+T {rectifies a large differential swing in weak inversion and lifted the output CM by 23 mV at ff_hot (THD -31.6 dB).} 0 2480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2600 0 0 {name=RCP W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2570 0 1 {name=l97 lab=outp}
+C {lab_pin.sym} 0 2630 0 1 {name=l98 lab=cms}
+C {lab_pin.sym} -20 2600 0 0 {name=l99 lab=vss}
+T {2.0 MOhm: 0.5 uS on each output, S +0.03 at most} 40 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 2600 0 0 {name=RCN W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 2570 0 1 {name=l100 lab=outn}
+C {lab_pin.sym} 700 2630 0 1 {name=l101 lab=cms}
+C {lab_pin.sym} 680 2600 0 0 {name=l102 lab=vss}
+T {equal to RCP} 740 2580 0 0 0.2 0.2 {}
