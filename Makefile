@@ -9,7 +9,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlists typical test blocks signoff clean layout plots
+.PHONY: all setup netlists typical test blocks crossings signoff clean layout plots
 all: netlists
 netlists: $(NETLISTS)
 
@@ -29,13 +29,19 @@ test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
 # Block benches at tt, ss_cold and ff_hot, every one run even when another fails;
-# build/blocks.txt keeps what they printed (the results in docs/review.md come from it).
+# build/blocks.txt keeps what they printed (doc/design_review.rst names it).
 blocks: netlists
 	@{ status=0; for cfg in benches/blocks/*.toml; do \
 	  for b in $$($(PYTHON) -c "import sys, tomllib; \
 	      print(*[b['name'] for b in tomllib.load(open(sys.argv[1], 'rb'))['bench']])" $$cfg); do \
 	    signoff sim $$cfg $$b || status=1; done; done; exit $$status; } 2>&1 | tee build/blocks.txt; \
 	  exit $${PIPESTATUS[0]}
+
+# The shortest bench of each block at the crossings of the ranges, once, outside CI;
+# build/crossings.txt keeps what they printed (doc/crossings.md records it).
+crossings: netlists
+	@{ signoff sim benches/crossings.toml ota_ac gmneg_rs cgmref_op rnet_r cfb_ac \
+	    --samples 0; } 2>&1 | tee build/crossings.txt; exit $${PIPESTATUS[0]}
 
 # The whole sign-off, every configuration in signoff/ (minutes: run it in the background).
 signoff: setup netlists layout

@@ -1,60 +1,56 @@
-Second review of the plan
-=========================
+Design review table
+==================
 
-Cases found by reading the plan and the specification a second time. Each was checked
-with the shortest simulation that shows it (schematic, ngspice, SKY130 models); the
-runs are the block benches of ``make blocks`` (output in ``build/blocks.txt``) and the
-rows of ``signoff run signoff/blongm.toml``. Both cases held for the plan.
+1 Scope
+-------
 
-Case 1: the transconductor's bulk loop has about a third of the range it needs
-------------------------------------------------------------------------------
+The table lists each finding of the design review of the plan (R1 to R12), of the review of
+its revision 2 (R13 to R17) and of the second review (cases 1 and 2). Each row gives the
+failing case, its severity, the fix or the reason for none, the test or run that covers it,
+and its result. Severity is *high* where a binding row fails without the fix, *medium* where
+a budget is exceeded but the row can still hold, and *low* where a method or a record is at
+fault.
 
-*The case.* The pair's sources sit on a rail and its gates at vcm, the trip point of a
-fixed-bulk inverter, so its current follows the inverter's; the bulk gives about 97 mV
-of threshold, while process, supply and temperature move the pair's overdrive by about
-265 mV. The replica loop clamps, xp/xn leave vcm and g_n is wrong.
+All figures are from schematic simulations (ngspice, SKY130 models) unless marked
+*extracted*. The runs named are:
 
-*The run that shows it.* ``benches/review/case1_pair_current.sp`` (block configuration
-``benches/blocks/gmneg.toml``): one unit device of the pair, source on vdd, gate and drain
-at vcm as cgmref's replica gives it. Its current is 2.02 uA at tt, 66 nA at ss_cold and
-31.2 uA at ff_hot with no body bias, and 8.5 uA, 0.57 uA and 68.8 uA with 0.3 V of
-forward bias; the cell needs about 58 nA at every corner. The spread, about 470 times from
-ss_cold to ff_hot, is far beyond the bulk's factor of 4 to 8. The case held.
+- **signoff**: ``signoff run signoff/blongm.toml`` (whole amplifier; each bench's figures in
+  build/signoff/blongm/spec/BENCH/CORNER/command.log);
+- **ota**, **gmneg**: ``signoff run signoff/ota.toml`` and ``signoff run signoff/gmneg.toml``
+  (drawn blocks, extracted);
+- **blocks**: ``make blocks`` (block benches of benches/blocks/*.toml at tt, ss_cold,
+  ff_hot and ff_hot_low = ff, 0.55 V, 70 C), output in build/blocks.txt;
+- **crossings**: ``make crossings`` (doc/crossings.md);
+- **pytest**: ``make test``.
 
-*What the design does.* Each cell has a PMOS tail under its common source, driven by the
-replica (its drain tied to the tails' gate, a one-pole loop); the pair's bulk is tied to
-its own source, and the pair is sized for ss_cold (64 um per unit). At tt the tails
-throttle the pair to V_SG = 0.16 V and g_n is within 1.3% of its targets (gmneg_gn); at
-ss_cold g_n is 9.33 uS of 11.25 uS at 18 dB with the tails fully on. At ff_hot it is not
-enough: the pair's gate and drain both sit at the common mode, so throttling it by the
-source puts it in triode, and g_n comes out at -15.6 uS: the cell adds conductance
-instead of cancelling it; the replica rails (vtail 0.625 V) and xp/xn sit 14 mV below
-vcm (gmneg_op).
+2 Findings
+----------
 
-*Row kept.* ``review_vx_cm`` in ``signoff/blongm.toml``: the DC common mode of xp/xn
-against vcm at the trimmed code, within 10 mV at every corner (tt -0.6 mV, ss_cold
--2.2 mV, ff_hot not measured: the trim is out of range there). Still open, and listed in
-``signoff/pending``; the threshold knob that ff_hot needs (a reverse body bias of the pair
-from its replica, with cgmref's device following the same bulk) is stage 2.
+Table 1 holds the findings, their fixes and their results.
 
-Case 2: the slope factor n does not cancel in the constant-gm reference as described
-------------------------------------------------------------------------------------
+.. list-table:: Table 1. Findings, fixes and the runs that cover them
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
 
-*The case.* With two devices 1:K on a shared bulk and R_S in a source, weak inversion
-gives I·R_S = U_T·ln K without n, so the pair's gm = ln K/(n·R_S) keeps n; the bulk loop
-moves n by about 4%, and the trim code is held over supply and temperature.
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   @ROWS@
 
-*The run that shows it.* ``benches/review/case2_textbook.sp`` (block configuration
-``benches/blocks/cgmref.toml``): the textbook loop with cgmref's own unit device gives
-gm·R_S = 0.88 at tt (0.60 at ss_cold, 1.18 at ff_hot), an implied n of 1.58 at tt,
-against ln 4 = 1.386 when n cancels. The case held.
+3 Cases of the second review
+----------------------------
 
-*What the design does.* cgmref puts R_S between the unit device's gate and drain and
-drives the K device's gate from that drain, both sources and bulks on vdd, so
-I·R_S = n·U_T·ln K; the gm device is the pair's own (pfet_01v8_lvt, L = 0.5 um, bulk on its
-source). ``cgmref_op`` prints gm·R_S = 1.34 at tt: n cancels there within 3.4% (the rest
-is the device's moderate inversion). At ss_cold it is 0.94 (moderate inversion) and at
-ff_hot 1.82 (the unit device is in triode: its V_SD equals the K device's V_SG, 64 mV).
+**Case 1.** One pair device at gate = drain = vcm carries 66 nA, 2.0 uA and 31 uA at
+ss_cold, tt and ff_hot against the 58 nA a cell needs, a spread of about 470 times that the
+bulk's factor of 4 to 8 cannot absorb (``benches/review/case1_pair_current.sp``). The
+transconductor now sets each cell's current with a PMOS tail driven from a replica and moves
+the pair's n-well from forward to reverse bias with a second loop.
 
-*Row kept.* ``review_n_cancel`` in ``signoff/blongm.toml``: cgmref's gm·R_S within 5% of
-ln 4 at every corner. Met at tt only; still open, and listed in ``signoff/pending``.
+**Case 2.** The textbook constant-gm loop with R_S in a source gives gm·R_S = 0.88 at tt
+against ln 4 = 1.386, so the slope factor n does not cancel
+(``benches/review/case2_textbook.sp``). The reference now uses a three-branch core in which
+the gm device and the K device drain onto NMOS gate-level nodes, with R_S in the K device's
+source.

@@ -88,6 +88,8 @@ set MD3p       {0.42     0.5    1    pfet_01v8}
 set MD3u       {0.42     0.5    1    pfet_01v8}
 set MI3tp      {1        0.35   1    pfet_01v8_lvt}
 set MI3tn      {0.5      0.35   1    nfet_01v8_lvt}
+# start-up kick: MKI MKM MKR MKS MKT MKD as above, MIM W x L as CKICK,
+# CTAILKICK and CTAILON
 set dummies     1     ;# dummy fingers at each end of a matched row
 set row_width   100.0 ;# widest row of a matched group (um)
 
@@ -365,11 +367,26 @@ proc switches {} {
     plan nmos trim_n outer n $n
 }
 
+# start-up kick, drawn once its sizes stand in the list above
+proc kick {} {
+    plan nmos kick_n outer n [list [alone MKI ib kick vss] [alone MKM tailsink vbl vss] \
+        [alone MKR tailkick tailon vss] [alone MKS kick vbl vss] \
+        [alone MKT vtail tailkick tailsink]]
+    plan vdd kick_p outer p [list [alone MKD tailon vtail vdd]]
+    set caps {}
+    foreach {c top bottom} {CKICK kick vdd CTAILKICK tailkick vdd CTAILON tailon vss} {
+        lassign [size $c] w l
+        lappend caps [list X$c $w $l $top $bottom]
+    }
+    plan nmos kick_c mim n $caps
+}
+
 # ---- Strips ------------------------------------------------------------------
 # Devices sit left to right on one line from x0; tracks and straps run at
 # least the band wide, so that any metal3 line in the band meets them.
 proc strip {key mode kind instances order yb} {
     global x0 band device_gap strap_pitch track_pitch
+    if {$mode eq "mim"} { return [capacitors $instances $yb] }
     set outer [expr {$mode eq "outer"}]
     set present {}
     foreach inst $instances { lappend present {*}[lindex $inst 4] }
@@ -431,6 +448,46 @@ proc strip {key mode kind instances order yb} {
     return [list $x0 $yb $x1 $top]
 }
 
+# MIM capacitors {name w l top bottom} right of the band, over tracks of
+# their nets: the bottom plate drops on metal3, the top plate on metal4
+proc capacitors {instances yb} {
+    global x0 band track_pitch
+    set nets {}
+    foreach inst $instances {
+        foreach n [lrange $inst 3 4] { if {$n ni $nets} { lappend nets $n } }
+    }
+    set yc [expr {$yb + 0.25}]
+    foreach n $nets {
+        dict set tracks $n $yc
+        set yc [expr {$yc + $track_pitch}]
+    }
+    set ym [q [expr {$yc - $track_pitch + 1.25}]]
+    set x [expr {$x0 + $band + 1.0}]
+    set top $ym
+    foreach inst $instances {
+        lassign $inst name w l up down
+        box values [q $x]um [q $ym]um [q $x]um [q $ym]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+        set bw [expr {$w + 1.86}]
+        set yt [dict get $tracks $down]
+        rect metal3 [expr {$x+$bw-0.7}] [expr {$yt-0.3}] [expr {$x+$bw}] [expr {$ym+0.5}]
+        rect via2 [expr {$x+$bw-0.55}] [expr {$yt-0.2}] [expr {$x+$bw-0.15}] [expr {$yt+0.2}]
+        set yt [dict get $tracks $up]
+        rect metal4 [expr {$x+0.6}] [expr {$yt-0.3}] [expr {$x+1.8}] [expr {$ym+1.0}]
+        rect metal3 [expr {$x+0.4}] [expr {$yt-0.3}] [expr {$x+2.0}] [expr {$yt+0.3}]
+        rect via3 [expr {$x+1.3}] [expr {$yt-0.2}] [expr {$x+1.7}] [expr {$yt+0.2}]
+        rect via2 [expr {$x+0.5}] [expr {$yt-0.2}] [expr {$x+0.9}] [expr {$yt+0.2}]
+        set top [expr {max($top, $ym + $l + 0.4)}]
+        set x [expr {$x + $bw + 2.0}]
+    }
+    set x1 [expr {$x - 1.4}]
+    foreach n $nets {
+        set yc [dict get $tracks $n]
+        shape $n $x0 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]
+    }
+    return [list $x0 $yb $x1 $top]
+}
+
 # ---- Cell --------------------------------------------------------------------
 file mkdir [file dirname $out]
 load gmneg
@@ -443,14 +500,15 @@ replica
 well_loop
 dac
 switches
+if {[info exists MKI] && [info exists CKICK]} { kick }
 
 # regions bottom to top: well {tap kind, ring net, deep n-well} and strips
 # (patterns in key order). A region of NMOS whose bulk is not vss takes a
 # deep n-well: {p BULK 1}.
 set order {
-    nmos  {p vss   0}  {trim_n gain_n sense* mirror load*}
+    nmos  {p vss   0}  {trim_n gain_n kick_c kick_n sense* mirror load*}
     vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica clamp}
-    vdd   {n vdd   0}  {tail* push dac* gain_p trim_p}
+    vdd   {n vdd   0}  {tail* push kick_p dac* gain_p trim_p}
 }
 foreach entry $plan { dict set strips [lindex $entry 1] $entry }
 if {[dict size $strips] != [llength $plan]} { error "strip keys repeat" }

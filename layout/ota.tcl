@@ -29,6 +29,8 @@ set ME2B             {15.4     2.00     1}
 set MEN1             {3        2.00     1}
 set MEN2             {3        2.00     1}
 set CC               {13       13}            ;# MIM W x L (um)
+set RC               {0.35     2000}          ;# res_high_po W x L (um), each output to cms
+set res_nx           22                         ;# segments of each serpentine
 set rows_n           4                          ;# rows of the NMOS inverters
 set rows_p           4                          ;# rows of the PMOS inverters
 set dummies_inverter 1                          ;# dummy fingers at each row end
@@ -41,6 +43,8 @@ set tap_gap     2.5     ;# substrate tap ring to an n-well
 set bus_pitch   0.8     ;# channel buses, metal2
 set bus_height  0.5
 set cap_gap     4.0     ;# between the two MIM capacitors (capm.11)
+set res_gap     4.0     ;# deep n-well ring to the resistors; clears the outn stub
+set res_mid     2.0     ;# between the two resistors
 set out         build/layout/ota
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
@@ -261,7 +265,7 @@ set x [expr {$x + $w + 2*$clear}]
 
 # 1A 2A 2B 1B on a common source: both pairs share one centre
 lassign [finger $ME1A] wi li nfi
-lassign [pad_ends {eb ve vf ve eb} {outp vcm vcm outn} {t b b t} $dummies_cmfb] c g s
+lassign [pad_ends {eb ve vf ve eb} {cms vcm vcm cms} {t b b t} $dummies_cmfb] c g s
 lassign [unit XME p [list $wi $li] $c $g $s $x $yA vbp {eb ve vf}] w h
 
 lassign [outline $names_p [expr {$clear + 0.5}]] px0 py0 px1 py1
@@ -338,6 +342,49 @@ rect metal3 [expr {$xg-0.4}] [expr {$ym-0.4}] [expr {$xg+0.4}] [expr {$ym+0.4}]
 rect via3   [expr {$xg-0.2}] [expr {$ym-0.2}] [expr {$xg+0.2}] [expr {$ym+0.2}]
 set xr1 [expr {max($xr1, $xc2 + $capw)}]
 set py1 [expr {max($py1, $yc + $caph)}]
+
+# ---- CMFB sense resistors (substrate, vss) -----------------------------------
+# Two serpentines right of the deep n-well, the second a mirror image of the
+# first: outp and outn ends face each other in the middle, the cms ends lie
+# outside, joined by a strap above both
+lassign $RC wrc lrc
+set seg [q [expr {double($lrc) / $res_nx}]]
+set rw  [expr {$res_nx * ($wrc + 0.48) - 0.48}]              ;# segments 0.48 apart
+set ys  [expr {[dict get $bus vbn] - $bus_height/2 - 0.55}]  ;# cms strap
+set yp  [expr {$ys - 0.9}]                                   ;# output pads
+set ytr [expr {$yp - 1.1}]                                   ;# resistor tops
+set ybr [expr {$ytr - $seg}]
+if {$ybr < $dy0} { error "resistors reach the substrate ring" }
+set xa [expr {$dx1 + 0.7 + $res_gap}]
+set xb [expr {$xa + $rw + $res_mid}]
+foreach name {XRCP XRCN} x [list $xa $xb] {
+    box values [q $x]um [q $ybr]um [q $x]um [q $ybr]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name \
+        w $wrc l $seg nx $res_nx snake 1 guard 0
+    select cell $name
+    # both ends below as drawn; turned over to face the strap
+    upsidedown
+    if {$name eq "XRCN"} { sideways }
+    lassign [box values] b0 b1 b2 b3
+    if {abs($b0*0.005 - [q $x]) > 0.006 || abs($b1*0.005 - [q $ybr]) > 0.006 ||
+        abs(($b2 - $b0)*0.005 - $rw) > 0.006 || abs(($b3 - $b1)*0.005 - $seg) > 0.006} {
+        error "$name: generator box $b0 $b1 $b2 $b3 differs"
+    }
+    select clear
+}
+set xrp [expr {$xa + $rw - $wrc/2}]
+set xrn [expr {$xb + $wrc/2}]
+set xcl [expr {$xa + $wrc/2}]
+set xcr [expr {$xb + $rw - $wrc/2}]
+foreach {x y} [list $xrp $yp $xrn $yp $xcl $ys $xcr $ys] {
+    rect mcon   [expr {$x-0.085}] [expr {$ytr-0.5}]  [expr {$x+0.085}] [expr {$ytr-0.33}]
+    rect metal1 [expr {$x-0.185}] [expr {$ytr-0.6}]  [expr {$x+0.185}] [expr {$y+0.215}]
+    rect via1   [expr {$x-0.13}]  [expr {$y-0.13}]   [expr {$x+0.13}]  [expr {$y+0.13}]
+}
+shape outp [expr {$xrp-0.4}] [expr {$yp-0.25}] [expr {$xrp+0.4}] [expr {$yp+0.25}]
+shape outn [expr {$xrn-0.4}] [expr {$yp-0.25}] [expr {$xrn+0.4}] [expr {$yp+0.25}]
+shape cms  [expr {$xcl-0.3}] [expr {$ys-0.25}] [expr {$xcr+0.3}] [expr {$ys+0.25}]
+set xr1 [expr {max($xr1, $xb + $rw + 0.5)}]
 
 # ---- Substrate ring (vss) ----------------------------------------------------
 set sg [expr {0.7 + 0.6 + $tap_width/2}]
@@ -447,8 +494,13 @@ down XMND {nd vss vbp}
 down XMHR {vdd vhr vh}
 down XMCP {vdd vbp}
 down XMPR {vhr vh vcm}
-down XME  {outp eb ve vf vcm outn}
+# cms from the resistors' strap, across the channel, to the sense gates
+set y1 [expr {[at XME gate:cms] + 0.4}]
+vertical cms [slot cms [expr {$ys - 0.4}] $y1 XME] [expr {$ys - 0.4}] $y1
+down XME  {eb ve vf vcm}
 down XMH  {vdd vsp vh}
+vertical outp $xrp [expr {$yp - 0.3}] [expr {[busy outp] + 0.4}]
+vertical outn $xrn [expr {$yp - 0.3}] [expr {[busy outn] + 0.4}]
 
 set ports {vdd vss xp xn outp outn vcm ib}
 foreach n $buses {
@@ -477,6 +529,11 @@ foreach n $ports {
     port make $i
     incr i
 }
+
+# inner net: label only
+box values [q [expr {($xcl + $xcr)/2 - 0.5}]]um [q [expr {$ys-0.25}]]um \
+    [q [expr {($xcl + $xcr)/2 + 0.5}]]um [q [expr {$ys+0.25}]]um
+label cms c metal2
 
 select top cell
 puts "ota: [q [expr {$sx1 - $sx0 + 0.47}]] x [q [expr {$sy1 - $sy0 + 0.47}]] um"

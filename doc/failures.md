@@ -197,3 +197,30 @@ come from schematic simulations (ngspice, SKY130 models) of the bench named.
 4. **Unequal input-output coupling** (extracted netlist): outp-xn 50.6 fF against outn-xp
    42.9 fF. Cause: the source track sat beside one drain track only. Fix: the source track
    between the two drain tracks and the metal3 groups mirrored; both are 48.2 fF.
+5. **The MIM capacitors' top plates were open** (lvs on the redrawn OTA: vf split). Cause: via3
+   drawn 0.2 um wide, under Magic's 0.32 um minimum, so no cut was made. Fix: via3 0.4 um on a
+   0.8 um metal3 pad.
+6. **met1.6 on the footer** (drc: Magic 60, KLayout 20). Cause: the unused gate pads of the
+   L = 0.35 um footer lie below the least metal1 area. Fix: metal1 patches on them.
+7. **capm.11 and capm.2b_a** (drc: 10 and 2). Cause: the vf line between the Miller
+   capacitors ran 1.25 um from capm and 1.1 um from the bottom plates. Fix: 4 um between the
+   capacitors.
+8. **ota_s read 0.459 at ss_cold** (extracted; 0.456 on the schematic). Cause: the bench hung
+   its 800 kOhm loads on the unbuffered replica node, which carries 4.4 nA at ss_cold, so vcm
+   moved from 230 to 270 mV. Fix: sources and loads on a buffered copy (vcmb), as in the
+   block bench ota_ac: 0.2945.
+9. **Unequal output wiring** (extracted: outn-vdd 22.7 fF against outp-vdd 2.1 fF, xn-outp 452 fF
+   against xp-outn 434 fF). Cause: the bus order put xn beside outp and vdd beside outn. Fix:
+   bus order outp xp xn outn with a free track either side and a 1.6 um keep-out round the
+   capacitor lines: outp 1183.5 fF, outn 1182.5 fF.
+
+## gmneg layout (layout/gmneg.tcl, signoff run signoff/gmneg.toml)
+1. **via.5a and via.4a with the new sizes** (drc on a trial: 28). Cause: W/nf = 6.875 um put the
+   track centres off the 5 nm grid, so metal1 and via1 edges snapped apart and left 0.025 um of
+   enclosure. Fix: track heights rounded down to 10 nm and centres snapped (draw.tcl).
+2. **A run read a half-built GDS** (a background signoff run during `make layout`). Cause: the
+   layout was rebuilt while the run read it. Fix: no rebuild during a run that reads it.
+3. **The schematic's wire-load estimates were far below the extraction** (pex): cs0-cs3 3 fF
+   against 95 to 198 fF, vtail 10 against 198 fF, vbl 5 against 309 fF, ib 5 against 599 fF,
+   vwell 200 against 673 fF; xp/xn carry 367/376 fF of wiring, 121 fF of it between them.
+   The whole amplifier now runs on the extracted transconductor.
