@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 # ---- Sizes (xschem/gmneg.sch) ------------------------------------------------
-# W over all fingers; pairs, tails, MRD/MRM and MD1-3 need even nf
+# W over all fingers; pairs, MRD/MRM, MD1-3 and PMOS switches need even nf
 #              W (um)    L (um) nf   model
 set M0a        {140      1      20   pfet_01v8_lvt}
 set M0b        {140      1      20   pfet_01v8_lvt}
@@ -13,61 +13,55 @@ set M2a        {140      1      20   pfet_01v8_lvt}
 set M2b        {140      1      20   pfet_01v8_lvt}
 set M3a        {280      1      40   pfet_01v8_lvt}
 set M3b        {280      1      40   pfet_01v8_lvt}
-set MT0        {40       4      8    pfet_01v8_lvt}
-set MT1        {20       4      4    pfet_01v8_lvt}
-set MT2        {40       4      8    pfet_01v8_lvt}
-set MT3        {80       4      16   pfet_01v8_lvt}
-set MRT        {10       4      2    pfet_01v8_lvt}
-set MWT        {10       4      2    pfet_01v8_lvt}
-set ML0a       {3.0      6      2    nfet_01v8_lvt}
-set ML0b       {3.0      6      2    nfet_01v8_lvt}
-set ML1a       {1.5      6      1    nfet_01v8_lvt}
-set ML1b       {1.5      6      1    nfet_01v8_lvt}
-set ML2a       {3.0      6      2    nfet_01v8_lvt}
-set ML2b       {3.0      6      2    nfet_01v8_lvt}
-set ML3a       {6.0      6      4    nfet_01v8_lvt}
-set ML3b       {6.0      6      4    nfet_01v8_lvt}
-set MRL        {1.5      6      1    nfet_01v8_lvt}
-set MN         {1.5      6      1    nfet_01v8_lvt}
+set MT0        {120      2      16   pfet_01v8_lvt}
+set MT1        {60       2      8    pfet_01v8_lvt}
+set MT2        {120      2      16   pfet_01v8_lvt}
+set MT3        {240      2      32   pfet_01v8_lvt}
+set MRT        {30       2      4    pfet_01v8_lvt}
+set MWT        {30       2      4    pfet_01v8_lvt}
+set ML0a       {6.0      12     2    nfet_01v8_lvt}
+set ML0b       {6.0      12     2    nfet_01v8_lvt}
+set ML1a       {3.0      12     1    nfet_01v8_lvt}
+set ML1b       {3.0      12     1    nfet_01v8_lvt}
+set ML2a       {6.0      12     2    nfet_01v8_lvt}
+set ML2b       {6.0      12     2    nfet_01v8_lvt}
+set ML3a       {12.0     12     4    nfet_01v8_lvt}
+set ML3b       {12.0     12     4    nfet_01v8_lvt}
+set MRL        {3.0      12     1    nfet_01v8_lvt}
+set MN         {3.0      12     1    nfet_01v8_lvt}
+set MS0t       {48       1      8    pfet_01v8_lvt}
+set MS1t       {24       1      4    pfet_01v8_lvt}
+set MS2t       {48       1      8    pfet_01v8_lvt}
+set MS3t       {96       1      16   pfet_01v8_lvt}
+set MSrt       {12       1      2    pfet_01v8_lvt}
+set MSwt       {12       1      2    pfet_01v8_lvt}
+set MS0l       {4        0.35   4    nfet_01v8_lvt}
+set MS1l       {2        0.35   2    nfet_01v8_lvt}
+set MS2l       {4        0.35   4    nfet_01v8_lvt}
+set MS3l       {8        0.35   8    nfet_01v8_lvt}
+set MSrl       {1        0.35   1    nfet_01v8_lvt}
+set MSnl       {1        0.35   1    nfet_01v8_lvt}
 set MR         {70       1      10   pfet_01v8_lvt}
-set MRD        {110      4      8    nfet_01v8_lvt}
-set MRM        {110      4      8    nfet_01v8_lvt}
-set MRP        {4        4      1    pfet_01v8_lvt}
-set MRQ        {4        4      1    pfet_01v8_lvt}
+set MRD        {27.5     1      4    nfet_01v8_lvt}
+set MRM        {27.5     1      4    nfet_01v8_lvt}
+set MRP        {16       2      1    pfet_01v8_lvt}
+set MRQ        {16       2      1    pfet_01v8_lvt}
 set MWD        {20       4      10   nfet_01v8_lvt}
-set MWS        {16       4      8    nfet_01v8_lvt}
-set MWM        {4        4      1    pfet_01v8_lvt}
-set MWC        {0.42     1      1    pfet_01v8_lvt}
-set MB         {107      4      107  pfet_01v8_lvt}
-set MD         {42       4      42   pfet_01v8_lvt}
-set MD0        {1        4      1    pfet_01v8_lvt}
-set MD1        {2        4      2    pfet_01v8_lvt}
-set MD2        {4        4      4    pfet_01v8_lvt}
-set MD3        {8        4      8    pfet_01v8_lvt}
+set MWS        {42       4      21   nfet_01v8_lvt}
+set MWM        {48       2      3    pfet_01v8_lvt}
+set MWC        {1.68     1      1    pfet_01v8_lvt}
+set MB         {112      8      112  pfet_01v8_lvt}
+set MD         {42       8      42   pfet_01v8_lvt}
+set MD0        {1        8      1    pfet_01v8_lvt}
+set MD1        {2        8      2    pfet_01v8_lvt}
+set MD2        {4        8      4    pfet_01v8_lvt}
+set MD3        {8        8      8    pfet_01v8_lvt}
 set MI1p       {1        0.35   1    pfet_01v8_lvt}
 set MI1n       {0.5      0.35   1    nfet_01v8_lvt}
-set MS1tn      {0.5      0.35   1    nfet_01v8_lvt}
-set MS1tp      {0.42     0.5    1    pfet_01v8}
-set MS1tu      {0.42     0.5    1    pfet_01v8}
-set MS1ln      {0.42     0.5    1    nfet_01v8}
-set MS1lp      {0.5      0.35   1    pfet_01v8_lvt}
-set MS1ld      {0.42     0.5    1    nfet_01v8}
 set MI2p       {1        0.35   1    pfet_01v8_lvt}
 set MI2n       {0.5      0.35   1    nfet_01v8_lvt}
-set MS2tn      {0.5      0.35   1    nfet_01v8_lvt}
-set MS2tp      {0.42     0.5    1    pfet_01v8}
-set MS2tu      {0.42     0.5    1    pfet_01v8}
-set MS2ln      {0.42     0.5    1    nfet_01v8}
-set MS2lp      {0.5      0.35   1    pfet_01v8_lvt}
-set MS2ld      {0.42     0.5    1    nfet_01v8}
 set MI3p       {1        0.35   1    pfet_01v8_lvt}
 set MI3n       {0.5      0.35   1    nfet_01v8_lvt}
-set MS3tn      {0.5      0.35   1    nfet_01v8_lvt}
-set MS3tp      {0.42     0.5    1    pfet_01v8}
-set MS3tu      {0.42     0.5    1    pfet_01v8}
-set MS3ln      {0.42     0.5    1    nfet_01v8}
-set MS3lp      {0.5      0.35   1    pfet_01v8_lvt}
-set MS3ld      {0.42     0.5    1    nfet_01v8}
 set MD0n       {0.5      0.35   1    nfet_01v8_lvt}
 set MD0p       {0.42     0.5    1    pfet_01v8}
 set MD0u       {0.42     0.5    1    pfet_01v8}
@@ -88,8 +82,16 @@ set MD3p       {0.42     0.5    1    pfet_01v8}
 set MD3u       {0.42     0.5    1    pfet_01v8}
 set MI3tp      {1        0.35   1    pfet_01v8_lvt}
 set MI3tn      {0.5      0.35   1    nfet_01v8_lvt}
-# start-up kick: MKI MKM MKR MKS MKT MKD as above, MIM W x L as CKICK,
-# CTAILKICK and CTAILON
+set MKI        {4        1      1    nfet_01v8_lvt}
+set MKM        {4        1      1    nfet_01v8_lvt}
+set MKR        {0.42     1      1    nfet_01v8_lvt}
+set MKS        {0.42     12     1    nfet_01v8_lvt}
+set MKT        {1        1      1    nfet_01v8_lvt}
+set MKD        {15       2      2    pfet_01v8_lvt}
+# MIM capacitors  W (um)  L (um)
+set CKICK      {7.0      7.0}
+set CTAILKICK  {7.0      7.0}
+set CTAILON    {5.0      5.0}
 set dummies     1     ;# dummy fingers at each end of a matched row
 set row_width   100.0 ;# widest row of a matched group (um)
 
@@ -186,64 +188,126 @@ proc pair {k} {
     }
 }
 
-# tails of the four cells and the replica and well-loop copies, two rows
-proc tails {} {
-    global dummies
-    set table {T0 {cs0 vtail t} T1 {cs1 tg1 t} T2 {cs2 tg2 b} T3 {cs3 tg3 b}
-               RT {csr vtail t} WT {satsense vtail t}}
-    set devices {T0 MT0 T1 MT1 T2 MT2 T3 MT3 RT MRT WT MWT}
-    lassign [finger $::MT0] w l nf
-    foreach {u d} $devices {
-        lassign [finger [size $d]] wd ld
-        if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: tail fingers differ from MT0" }
-        set count($u) [even $d]
+# one diffusion a source net: {source start fingers} with fingers
+# {drain gate side} each
+proc group {name model w l piece dummies} {
+    lassign $piece source start list
+    lassign [fingers $source $list $start $dummies] c g s
+    return [list $name $model $w $l $c $g $s]
+}
+
+# row width of pieces side by side, dummies at both ends of each
+proc row_span {l pieces dummies {kind p}} {
+    global device_gap
+    set width $device_gap
+    set edge [expr {$kind eq "p" ? 0.65 : 0.29}]
+    foreach piece $pieces {
+        set nf [expr {[llength [lindex $piece 2]] + 2*$dummies}]
+        set width [expr {$width + $nf*($l + 0.29) + $edge + $device_gap}]
     }
+    return $width
+}
+
+# tails of the four cells and the replica and well-loop copies: each tail
+# a diffusion of its own on its source switch, in rows that mirror as ABBA
+# so that every tail centres on the array
+proc tails {} {
+    global dummies row_width
+    set table {T0 {MT0 cs0 ts0} T1 {MT1 cs1 ts1} T2 {MT2 cs2 ts2} T3 {MT3 cs3 ts3}
+               RT {MRT csr tsr} WT {MWT satsense tsw}}
+    set sequence {WT T1 T0 T3 T2 RT}
+    lassign [finger $::MT0] w l nf
     set counts {}
-    foreach {u d} $devices { lappend counts $u $count($u) }
-    foreach r {0 1} {
-        set list [units [spread [share $counts $r 2]] $table]
-        lassign [fingers vdd $list vdd $dummies] c g s
-        plan vdd tail$r inner p [list [list XT$r [model MT0] $w $l $c $g $s]] \
-            {vdd cs0 cs1 cs2 cs3 csr satsense}
+    foreach u $sequence {
+        set d [lindex [dict get $table $u] 0]
+        lassign [finger [size $d]] wd ld nd
+        if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: tail fingers differ from MT0" }
+        lappend counts $u $nd
+    }
+    for {set rows 2} {$rows < 16} {incr rows 2} {
+        set pieces {}
+        foreach {u n} [share $counts 0 $rows] { lappend pieces [list - - [lrepeat $n -]] }
+        if {[row_span $l $pieces $dummies] <= $row_width} break
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        set order [expr {$r % 4 == 1 || $r % 4 == 2 ? [lreverse $sequence] : $sequence}]
+        set mine [share $counts $r $rows]
+        set instances {}
+        foreach u $order {
+            if {![dict exists $mine $u]} continue
+            lassign [dict get $table $u] d drain source
+            set piece [list $source $source [lrepeat [dict get $mine $u] [list $drain vtail b]]]
+            lappend instances [group XT$r.$u [model MT0] $w $l $piece $dummies]
+        }
+        plan vdd tail$r outer p $instances {cs0 cs1 cs2 cs3 csr satsense ts0 ts1 ts2 ts3 tsr tsw}
     }
 }
 
-# loads of the four cells with the replica load and the bias diode; odd
-# devices take the row ends, and the halves of a pair their odd units in
-# different rows
+# loads of the four cells with the replica load and the bias diode: a
+# diffusion a source switch, the halves of a pair side by side in it.
+# Dummies stand at the row ends only: a 12 um dummy finger costs more
+# area than the edge effect it removes from a 12 um finger.
 proc loads {} {
     global dummies row_width
-    set table {L0a {xp vbl b} L0b {xn vbl b} L1a {xp lg1 b} L1b {xn lg1 b}
-               L2a {xp lg2 b} L2b {xn lg2 b} L3a {xp lg3 b} L3b {xn lg3 b}
-               RL {vtail vbl b} N {vbl vbl b}}
-    set devices {L0a ML0a L0b ML0b L1a ML1a L1b ML1b L2a ML2a L2b ML2b
-                 L3a ML3a L3b ML3b RL MRL N MN}
     lassign [finger $::ML0a] w l nf
-    set counts {}
-    set singles {}
-    set total 0
-    foreach {u d} $devices {
-        lassign [finger [size $d]] wd ld nd
+    foreach d {ML0b ML1a ML1b ML2a ML2b ML3a ML3b MRL MN} {
+        lassign [finger [size $d]] wd ld
         if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: load fingers differ from ML0a" }
-        lappend counts $u [expr {$nd / 2}]
-        if {$nd % 2} { lappend singles $u }
-        incr total $nd
     }
     set per_row [expr {int(($row_width - 0.29) / ($l + 0.29)) - 2*$dummies}]
-    set rows [expr {max(2, int(ceil(double($total) / $per_row)), ([llength $singles] + 1) / 2)}]
-    set offset [expr {(([llength $singles] + 1) / 2) % $rows}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set list [units [spread [share $counts $r $rows $offset]] $table]
-        set start vss
-        set first [lindex $singles [expr {2*$r}]]
-        set last  [lindex $singles [expr {2*$r + 1}]]
-        if {$first ne ""} {
-            set list [linsert $list 0 [dict get $table $first]]
-            set start [lindex [dict get $table $first] 0]
+    # pieces: {source start fingers}, a pair split where it outgrows a row
+    set pieces {}
+    foreach k {0 1 2 3} {
+        set na [lindex [finger [size ML${k}a]] 2]
+        same ML${k}a ML${k}b
+        set parts [expr {int(ceil(2.0 * $na / $per_row))}]
+        for {set p 0} {$p < $parts} {incr p} {
+            set n [expr {($na * ($p + 1)) / $parts - ($na * $p) / $parts}]
+            if {$n % 2} {
+                set list [concat [lrepeat $n [list xp vbl b]] [lrepeat $n [list xn vbl b]]]
+                lappend pieces [list ls$k xp $list]
+            } else {
+                set list {}
+                for {set u 0} {$u < $n/2} {incr u} { lappend list {xp vbl b} {xp vbl b} }
+                for {set u 0} {$u < $n/2} {incr u} { lappend list {xn vbl b} {xn vbl b} }
+                lappend pieces [list ls$k ls$k $list]
+            }
         }
-        if {$last ne ""} { lappend list [dict get $table $last] }
-        lassign [fingers vss $list $start $dummies] c g s
-        plan nmos load$r outer n [list [list XL$r [model ML0a] $w $l $c $g $s]] {xp vss xn}
+    }
+    lappend pieces [list lsr vtail [lrepeat [lindex [finger $::MRL] 2] {vtail vbl b}]]
+    lappend pieces [list lsn vbl [lrepeat [lindex [finger $::MN] 2] {vbl vbl b}]]
+    # first fit, longest piece first
+    set rows {}
+    foreach piece [lsort -decreasing -command {apply {{a b} {
+            expr {[llength [lindex $a 2]] - [llength [lindex $b 2]]}}}} $pieces] {
+        set placed 0
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            set row [linsert [lindex $rows $r] end $piece]
+            if {[row_span $l $row 0 n] + 2*$dummies*($l + 0.29) <= $row_width} {
+                lset rows $r $row
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend rows [list $piece] }
+    }
+    set r 0
+    foreach row $rows {
+        set instances {}
+        set last [expr {[llength $row] - 1}]
+        set i 0
+        foreach piece $row {
+            lassign $piece source start list
+            lassign [fingers $source $list $start 0] c g s
+            if {$i == 0} {
+                set c [linsert $c 0 [lindex $c 0]]; set g [linsert $g 0 tie]; set s [linsert $s 0 -]
+            }
+            if {$i == $last} { lappend c [lindex $c end]; lappend g tie; lappend s - }
+            lappend instances [list XL$r.$i [model ML0a] $w $l $c $g $s]
+            incr i
+        }
+        plan nmos load$r outer n $instances {xp xn vtail vbl ls0 ls1 ls2 ls3 lsr lsn}
+        incr r
     }
 }
 
@@ -339,19 +403,13 @@ proc dac {} {
     }
 }
 
-# gain and trim switches with their inverters
+# gain inverters and trim switches with their inverters
 proc switches {} {
     set p {}; set n {}
     foreach k {1 2 3} {
         set g g[expr {$k-1}]
-        lappend p [alone MI${k}p  ${g}b $g    vdd]
-        lappend n [alone MI${k}n  ${g}b $g    vss]
-        lappend n [alone MS${k}tn vtail $g    tg$k]
-        lappend p [alone MS${k}tp tg$k  ${g}b vtail]
-        lappend p [alone MS${k}tu tg$k  $g    vdd]
-        lappend n [alone MS${k}ln vbl   $g    lg$k]
-        lappend p [alone MS${k}lp lg$k  ${g}b vbl]
-        lappend n [alone MS${k}ld lg$k  ${g}b vss]
+        lappend p [alone MI${k}p ${g}b $g vdd]
+        lappend n [alone MI${k}n ${g}b $g vss]
     }
     plan vdd gain_p outer p $p
     plan nmos gain_n outer n $n
@@ -367,7 +425,52 @@ proc switches {} {
     plan nmos trim_n outer n $n
 }
 
-# start-up kick, drawn once its sizes stand in the list above
+# source switches of the tails and the loads, one unit array of each kind;
+# odd NMOS devices take the row ends
+proc source_switches {} {
+    global dummies
+    set table {S0 {MS0t ts0 vss b} S1 {MS1t ts1 g0b b} S2 {MS2t ts2 g1b b}
+               S3 {MS3t ts3 g2b b} SR {MSrt tsr vss b} SW {MSwt tsw vss b}}
+    lassign [finger $::MS0t] w l nf
+    set counts {}
+    foreach {u entry} $table {
+        lassign $entry d drain gate side
+        lassign [finger [size $d]] wd ld
+        if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: switch fingers differ from MS0t" }
+        dict set units $u [lrange $entry 1 end]
+        lappend counts $u [even $d]
+    }
+    lassign [fingers vdd [units [spread $counts] $units] vdd $dummies] c g s
+    plan vdd switch_p outer p [list [list XSP [model MS0t] $w $l $c $g $s]] {vdd}
+
+    set table {S0 {MS0l ls0 vdd b} S1 {MS1l ls1 g0 b} S2 {MS2l ls2 g1 b}
+               S3 {MS3l ls3 g2 b} SR {MSrl lsr vdd b} SN {MSnl lsn vdd b}}
+    lassign [finger $::MS0l] w l nf
+    set counts {}
+    set singles {}
+    set units {}
+    foreach {u entry} $table {
+        lassign $entry d drain gate side
+        lassign [finger [size $d]] wd ld nd
+        if {abs($wd - $w) > 1e-6 || $ld != $l} { error "$d: switch fingers differ from MS0l" }
+        dict set units $u [lrange $entry 1 end]
+        if {$nd / 2} { lappend counts $u [expr {$nd / 2}] }
+        if {$nd % 2} { lappend singles $u }
+    }
+    if {[llength $singles] > 2} { error "switch_n: more than two odd switches" }
+    set list [units [spread $counts] $units]
+    set start vss
+    if {[llength $singles] > 0} {
+        set first [dict get $units [lindex $singles 0]]
+        set list [linsert $list 0 $first]
+        set start [lindex $first 0]
+    }
+    if {[llength $singles] > 1} { lappend list [dict get $units [lindex $singles 1]] }
+    lassign [fingers vss $list $start $dummies] c g s
+    plan nmos switch_n outer n [list [list XSN [model MS0l] $w $l $c $g $s]] {vss}
+}
+
+# start-up kick
 proc kick {} {
     plan nmos kick_n outer n [list [alone MKI ib kick vss] [alone MKM tailsink vbl vss] \
         [alone MKR tailkick tailon vss] [alone MKS kick vbl vss] \
@@ -500,15 +603,16 @@ replica
 well_loop
 dac
 switches
-if {[info exists MKI] && [info exists CKICK]} { kick }
+source_switches
+kick
 
 # regions bottom to top: well {tap kind, ring net, deep n-well} and strips
 # (patterns in key order). A region of NMOS whose bulk is not vss takes a
 # deep n-well: {p BULK 1}.
 set order {
-    nmos  {p vss   0}  {trim_n gain_n kick_c kick_n sense* mirror load*}
+    nmos  {p vss   0}  {trim_n gain_n kick_c kick_n sense* mirror switch_n load*}
     vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica clamp}
-    vdd   {n vdd   0}  {tail* push kick_p dac* gain_p trim_p}
+    vdd   {n vdd   0}  {tail* switch_p push kick_p dac* gain_p trim_p}
 }
 foreach entry $plan { dict set strips [lindex $entry 1] $entry }
 if {[dict size $strips] != [llength $plan]} { error "strip keys repeat" }
