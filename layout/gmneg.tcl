@@ -49,7 +49,7 @@ set MRQ        {16       2      1    pfet_01v8_lvt}
 set MWD        {20       4      10   nfet_01v8_lvt}
 set MWS        {42       4      21   nfet_01v8_lvt}
 set MWM        {48       2      3    pfet_01v8_lvt}
-set MWC        {1.68     1      1    pfet_01v8_lvt}
+set MWC        {16.8     1      10   pfet_01v8_lvt}
 set MB         {112      8      112  pfet_01v8_lvt}
 set MD         {42       8      42   pfet_01v8_lvt}
 set MD0        {1        8      1    pfet_01v8_lvt}
@@ -196,14 +196,13 @@ proc group {name model w l piece dummies} {
     return [list $name $model $w $l $c $g $s]
 }
 
-# row width of pieces side by side, dummies at both ends of each
-proc row_span {l pieces dummies {kind p}} {
+# row width of diffusions of {count ...} fingers side by side, dummies at
+# both ends of each
+proc row_span {l counts dummies {edge 0.65}} {
     global device_gap
     set width $device_gap
-    set edge [expr {$kind eq "p" ? 0.65 : 0.29}]
-    foreach piece $pieces {
-        set nf [expr {[llength [lindex $piece 2]] + 2*$dummies}]
-        set width [expr {$width + $nf*($l + 0.29) + $edge + $device_gap}]
+    foreach nf $counts {
+        set width [expr {$width + ($nf + 2*$dummies)*($l + 0.29) + $edge + $device_gap}]
     }
     return $width
 }
@@ -225,9 +224,7 @@ proc tails {} {
         lappend counts $u $nd
     }
     for {set rows 2} {$rows < 16} {incr rows 2} {
-        set pieces {}
-        foreach {u n} [share $counts 0 $rows] { lappend pieces [list - - [lrepeat $n -]] }
-        if {[row_span $l $pieces $dummies] <= $row_width} break
+        if {[row_span $l [dict values [share $counts 0 $rows]] $dummies] <= $row_width} break
     }
     for {set r 0} {$r < $rows} {incr r} {
         set order [expr {$r % 4 == 1 || $r % 4 == 2 ? [lreverse $sequence] : $sequence}]
@@ -283,7 +280,8 @@ proc loads {} {
         set placed 0
         for {set r 0} {$r < [llength $rows]} {incr r} {
             set row [linsert [lindex $rows $r] end $piece]
-            if {[row_span $l $row 0 n] + 2*$dummies*($l + 0.29) <= $row_width} {
+            set counts [lmap q $row { llength [lindex $q 2] }]
+            if {[row_span $l $counts 0 0.29] + 2*$dummies*($l + 0.29) <= $row_width} {
                 lset rows $r $row
                 set placed 1
                 break
@@ -299,10 +297,12 @@ proc loads {} {
         foreach piece $row {
             lassign $piece source start list
             lassign [fingers $source $list $start 0] c g s
-            if {$i == 0} {
-                set c [linsert $c 0 [lindex $c 0]]; set g [linsert $g 0 tie]; set s [linsert $s 0 -]
+            for {set k 0} {$k < $dummies} {incr k} {
+                if {$i == 0} {
+                    set c [linsert $c 0 [lindex $c 0]]; set g [linsert $g 0 tie]; set s [linsert $s 0 -]
+                }
+                if {$i == $last} { lappend c [lindex $c end]; lappend g tie; lappend s - }
             }
-            if {$i == $last} { lappend c [lindex $c end]; lappend g tie; lappend s - }
             lappend instances [list XL$r.$i [model ML0a] $w $l $c $g $s]
             incr i
         }
