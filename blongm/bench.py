@@ -52,9 +52,9 @@ LOOPS = (
     # capacitive feedthrough holds |L| near 0.65 above 100 MHz, so the sweep ends at 10 MHz
     ("ota_header", "ota", "vh", ["@c"], "a", 1e7),
     # gmneg's replica: vtail (replica drain) drives the replica's own tail gate
-    ("gmneg_replica", "gmneg", "vtail", ["@g/d=csr"], "b", 1e9),
+    ("gmneg_replica", "gmneg", "vtail", ["@g/c=csr"], "b", 1e9),
     # gmneg's well loop: the push and the comparator's sink drive the pair's n-well
-    ("gmneg_well", "gmneg", "vwell", ["@d/g=rpush", "@d/g=satsense"], "a", 1e9),
+    ("gmneg_well", "gmneg", "vwell", ["@c/g=rpush", "@c/g=satsense"], "a", 1e9),
 )
 
 
@@ -289,7 +289,9 @@ def bench_pm():
         for c in range(16):
             b.controls(setting, c)
             if abs(c - code) <= 1:
-                f, loop = loop_gain_dm(b)
+                # Near the trimmed code the input node's net conductance is close to
+                # zero, so the loop's lowest pole can lie below 1 Hz: sweep from 1 mHz.
+                f, loop = loop_gain_dm(b, f_lo=1e-3)
                 np.savetxt(os.path.join(b.dir, f"loop_{setting}db_code{c}.csv"),
                            np.column_stack([f, loop.real, loop.imag]), delimiter=",",
                            header="f_hz,re,im", comments="")

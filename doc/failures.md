@@ -139,6 +139,17 @@ come from schematic simulations (ngspice, SKY130 models) of the bench named.
    leak. Three attempts: standard-Vt pull-ups; DAC L = 8; a longer L, limited by MN6's V_DS at
    ss_cold (97 mV). Open.
 
+12. **The whole amplifier started in 59.2 us at tt and did not settle within 150 us at ss_cold**
+   (startup, schematic). Cause: vbl charged only by the DAC's current once I_B was up, then
+   vtail slewed by I_u on about 1200 um2 of tail gates. Fix: two one-shot aids that turn
+   themselves off (a bias kick that pulls ib down while the supply ramps, and a tail kick that
+   sinks about 16 I_u from vtail once the loads are biased): 39.7 us at tt, 118.7 us at
+   ss_cold. Further attempts at ss_cold: the replica's push and sink scaled 2, 3 and 6 times
+   (98.7, 90.2 and 76.8 us, over the current budget above 2 times); current traded from the
+   well loop to the replica (99 to 109 us at ss_cold, 56 to 89 us at tt); a timed 8-times
+   replica helper (93 us, pulls vtail 100 mV low at tt). Not adopted. The cells' source
+   switches (integration, item 3) then gave 44.4 us at ss_cold on the schematic.
+
 ## cgmref, rnet, cfb (first cut)
 1. **I_B came out at 1.4 nA** (cgmref_op). Cause: the last unit of the R_S chain was left
    unconnected. Fix: the chain is closed.
@@ -224,3 +235,47 @@ come from schematic simulations (ngspice, SKY130 models) of the bench named.
    against 95 to 198 fF, vtail 10 against 198 fF, vbl 5 against 309 fF, ib 5 against 599 fF,
    vwell 200 against 673 fF; xp/xn carry 367/376 fF of wiring, 121 fF of it between them.
    The whole amplifier now runs on the extracted transconductor.
+
+## Integration (whole amplifier, corner closure)
+1. **THD was -31.6 dB at ff_hot** (thd bench, schematic; limit -40 dB). Cause: the CMFB's sense
+   pair, driven from outp and outn in weak inversion, rectified the 300 mVpp differential
+   swing and lifted the output common mode 23 mV above vcm, so the PMOS side of the inverters
+   ran out of V_SD under the header's drop. Attempts: a header target 1.5 and 2 times higher
+   (-34.7 and -36.7 dB, at 1.5 and 2 times the current); the common mode sensed through two
+   2 MOhm res_high_po from the outputs (-44.3 dB, kept).
+2. **The 18 dB bandwidth fell to 93 kHz at ss_cold** (ac bench, schematic), then to 94.5 kHz with
+   the drawn OTA (ac, extracted). Cause: the OTA's 0.82 to 0.95 pF of C_gd and its drawn
+   0.43 pF of input-output wiring lie across C_F. Fix: C_F from 1.0 to 0.5 pF, then 0.25 pF:
+   104.5 kHz at ss_cold with the drawn core.
+3. **The gain stepped through 0, 6, 12 and 18 dB read -11.5% at tt** (func bench, schematic).
+   Cause: a switched-in cell's tail gate (several pF) charged from vdd towards vtail through
+   a weak transmission gate; 200 us after the step cell 3's tail gate had moved from 0.60 to
+   only 0.46 V, while its loads were on, so xp/xn sagged 20 mV. Fix: every tail and load gate
+   stays on vtail and vbl, and each cell is switched at its tail's and loads' sources; the
+   replica, the vbl diode and the well loop's tail copy carry matched always-on switches.
+   The whole amplifier's start-up at ss_cold also came within 50 us on the schematic.
+4. **The source switches leaked at ff_hot** (func, schematic: +7.2% at 0 dB). Cause: the off
+   lvt switch (W/L 2/0.35 a unit) leaked tens of nA into the off cell's tail, which biased its
+   pair. Attempts: a std-Vt switch (too weak: trim out of range at tt); a shunt from the
+   common source to vss (-4.4%: the off pair then conducts from xp/xn) or to vcm (+7.2%);
+   lvt switches of L = 1 um with 6 um a unit (-1.7% at ff_hot, -3.06% at ss_cold), then
+   12 um a unit (kept: -1.1% at ff_hot, -2.6% at ss_cold).
+5. **The well clamp's own source junction was forward-biased by 330 mV at ss_cold** (fbb bench;
+   limit 300 mV). Cause: the clamp is a PMOS diode from vdd with its well on vwell, so its
+   source junction sees the whole clamp voltage. Fix: the clamp 10 times wider: 290 mV
+   (5.04 um gave 310 mV).
+6. **The phase-margin bench stopped at ff_hot with the drawn core** ("the sweep starts where L
+   is not yet real"). Cause: near the trimmed code the input node's net conductance is close
+   to zero, so the main loop's lowest pole lay below the sweep's 1 Hz start. Fix: the main
+   loop is swept from 1 mHz.
+7. **The output common-mode loop read -180 deg in the stab bench** (tt). Cause: the OTA now holds
+   its output common mode by its own CMFB, so the loop through the outputs has
+   |L| = 0.008 and no crossover, and the margin routine inferred a right-half-plane pole from
+   L(0) < 0, a rule meant for the main loop. Fix: internal loops are read with no open-loop
+   right-half-plane pole (their blocks are stable on their own).
+8. **Start-up at ss_cold is 68.4 us with the drawn core** (startup, extracted; 44.4 us on the
+   schematic; limit 50 us). Cause: the drawn transconductor's bias nodes carry 323 to 735 fF
+   of wiring against the 5 to 200 fF estimated; the slowest nets are the OTA's vh, vf and the
+   output common mode (60 to 68 us), behind vwell (58.6 us). The attempts on the schematic
+   are in the cgmref and gmneg sections (start-up aids, faster replica, current traded to the
+   replica, a timed helper) and item 3 above. Open.
