@@ -38,10 +38,10 @@ proc ring {net kind x0 y0 x1 y1} {
     lappend edges [list $net $x0 $x1 $y0] [list $net $x0 $x1 $y1]
 }
 
-# Metal3 line: it drops a via onto every metal2 piece and tap-ring edge of its
-# own net that it crosses, and none elsewhere.
-proc vertical {net x y0 y1} {
-    global shapes edges verticals
+# Metal3 line with a via2 onto every metal2 piece of its own net that it
+# crosses; it refuses to pass near a line of another net. Returns the vias.
+proc metal3 {net x y0 y1} {
+    global shapes verticals
     foreach v $verticals {
         lassign $v n2 x2 a2 b2
         if {$n2 ne $net && abs($x2 - $x) < 0.799 && $a2 < $y1 && $y0 < $b2} {
@@ -60,6 +60,13 @@ proc vertical {net x y0 y1} {
             incr hits
         }
     }
+    return $hits
+}
+
+# Metal3 line that also drops a via stack onto every tap-ring edge of its net
+proc vertical {net x y0 y1} {
+    global edges
+    set hits [metal3 $net $x $y0 $y1]
     foreach e $edges {
         lassign $e n ex0 ex1 ey
         if {$n eq $net && $ex0 < $x && $x < $ex1 && $y0 < $ey && $ey < $y1} {

@@ -92,25 +92,7 @@ proc outline {names g} {
 # Metal3 line from pieces of its net to a wire of its own layer, such as a
 # MIM bottom plate: one piece is enough.
 proc stub {net x y0 y1} {
-    global shapes verticals
-    foreach v $verticals {
-        lassign $v n2 x2 a2 b2
-        if {$n2 ne $net && abs($x2 - $x) < 0.799 && $a2 < $y1 && $y0 < $b2} {
-            error "metal3 $net at $x meets $n2 at $x2"
-        }
-    }
-    lappend verticals [list $net $x $y0 $y1]
-    rect metal3 [expr {$x-0.25}] $y0 [expr {$x+0.25}] $y1
-    set hits 0
-    foreach s $shapes {
-        lassign $s n sx0 sy0 sx1 sy1
-        set yc [expr {($sy0 + $sy1) / 2}]
-        if {$n eq $net && $sx0 <= $x-0.3 && $x+0.3 <= $sx1 && $y0 < $yc && $yc < $y1} {
-            set h [expr {max(0.28, $sy1 - $sy0 - 0.1) / 2}]
-            rect via2 [expr {$x-0.2}] [expr {$yc-$h}] [expr {$x+0.2}] [expr {$yc+$h}]
-            incr hits
-        }
-    }
+    set hits [metal3 $net $x $y0 $y1]
     if {$hits < 1} { error "metal3 stub $net at $x joins no piece" }
 }
 
