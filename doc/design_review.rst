@@ -167,3 +167,13 @@ against ln 4 = 1.386, so the slope factor n does not cancel
 (``benches/review/case2_textbook.sp``). The reference now uses a three-branch core in which
 the gm device and the K device drain onto NMOS gate-level nodes, with R_S in the K device's
 source.
+
+4 Changes awaiting review
+-------------------------
+
+The corner work changed the architecture in four places that no independent review of the
+plan has read yet: the OTA's current set by a header from a replica loop, with a CMFB
+footer and resistive common-mode sensing; the transconductor's cells switched at their
+tails' and loads' sources, with start-up aids; the three-branch reference with R_S in the K
+device's source and no switch replica; C_F of 0.25 pF with the OTA's C_gd in parallel.
+Each is recorded with its measured reason in doc/failures.md.
