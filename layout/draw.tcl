@@ -79,6 +79,21 @@ proc vertical {net x y0 y1} {
     if {$hits < 2} { error "metal3 $net at $x joins $hits pieces" }
 }
 
+# Deep n-well beyond a tap ring, with its n-well frame tied to vdd; returns its box
+set deep_margin [expr {$tap_width/2 + 0.6 + 1.3}]
+proc deep_well {x0 y0 x1 y1} {
+    global deep_margin
+    set dx0 [expr {$x0 - $deep_margin}]; set dy0 [expr {$y0 - $deep_margin}]
+    set dx1 [expr {$x1 + $deep_margin}]; set dy1 [expr {$y1 + $deep_margin}]
+    rect dnwell $dx0 $dy0 $dx1 $dy1
+    rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy0+1.3}]
+    rect nwell [expr {$dx0-0.7}] [expr {$dy1-1.3}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
+    rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx0+1.3}] [expr {$dy1+0.7}]
+    rect nwell [expr {$dx1-1.3}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
+    ring vdd n [expr {$dx0+0.3}] [expr {$dy0+0.3}] [expr {$dx1-0.3}] [expr {$dy1-0.3}]
+    return [list $dx0 $dy0 $dx1 $dy1]
+}
+
 # ---- Rows of fingers ---------------------------------------------------------
 # One generator device a row, wired by column and by gate; a dummy ("tie")
 # takes the net of the end column beside it. Options: model (default the lvt

@@ -617,19 +617,6 @@ set order {
 foreach entry $plan { dict set strips [lindex $entry 1] $entry }
 if {[dict size $strips] != [llength $plan]} { error "strip keys repeat" }
 
-# deep n-well beyond the ring, and its n-well frame tied to vdd
-set deep_margin [expr {$tap_width/2 + 0.6 + 1.3}]
-proc deep_well {x0 y0 x1 y1} {
-    global deep_margin
-    set dx0 [expr {$x0 - $deep_margin}]; set dy0 [expr {$y0 - $deep_margin}]
-    set dx1 [expr {$x1 + $deep_margin}]; set dy1 [expr {$y1 + $deep_margin}]
-    rect dnwell $dx0 $dy0 $dx1 $dy1
-    rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy0+1.3}]
-    rect nwell [expr {$dx0-0.7}] [expr {$dy1-1.3}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
-    rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx0+1.3}] [expr {$dy1+0.7}]
-    rect nwell [expr {$dx1-1.3}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
-    ring vdd n [expr {$dx0+0.3}] [expr {$dy0+0.3}] [expr {$dx1-0.3}] [expr {$dy1-0.3}]
-}
 
 set yr 0.0
 set placed 0

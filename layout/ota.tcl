@@ -172,14 +172,7 @@ unit XMF n [list $wf $lf] $cF $gF $sF [expr {$xs - $wF/2}] $y vbn {vss vsn}
 pads n $lf $nff [expr {$xs - $wF/2}] [expr {$y + 0.44 - 0.275}]
 
 # deep n-well with n-well ring (vdd)
-lassign [outline [concat $names_n XMCN XMEN XMF] [expr {$clear + $tap_width/2 + 0.6 + 1.3}]] \
-    dx0 dy0 dx1 dy1
-rect dnwell $dx0 $dy0 $dx1 $dy1
-rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy0+1.3}]
-rect nwell [expr {$dx0-0.7}] [expr {$dy1-1.3}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
-rect nwell [expr {$dx0-0.7}] [expr {$dy0-0.7}] [expr {$dx0+1.3}] [expr {$dy1+0.7}]
-rect nwell [expr {$dx1-1.3}] [expr {$dy0-0.7}] [expr {$dx1+0.7}] [expr {$dy1+0.7}]
-ring vdd n [expr {$dx0+0.3}] [expr {$dy0+0.3}] [expr {$dx1-0.3}] [expr {$dy1-0.3}]
+lassign [deep_well {*}[outline [concat $names_n XMCN XMEN XMF] $clear]] dx0 dy0 dx1 dy1
 
 # ---- Channel: metal2 buses ---------------------------------------------------
 # deep n-well nets lowest and the PMOS source highest, so that lines from below

@@ -225,6 +225,14 @@ come from schematic simulations (ngspice, SKY130 models) of the bench named.
    bus order outp xp xn outn with a free track either side and a 1.6 um keep-out round the
    capacitor lines: outp 1183.5 fF, outn 1182.5 fF.
 
+10. **The CM sense resistors read 1978.6 um against 2000 um** (lvs). Cause: Tcl divided 2000 by
+   22 segments as whole numbers, so each segment was drawn 90 um long, and the script's own
+   size check used the same wrong figure. Fix: the division in decimals: 1998.6 um, matched.
+11. **The first planted circuit fault could not be built** (signoff faults: "no place for vhr
+   over XMHR"). Cause: the replica slice MPR drawn twice as wide, or half as long, no longer fit
+   the OTA's fixed placement, and a build that fails is no catch. Fix: the fault halves the
+   header loop's target sink MNS instead, which builds and is caught by ota_s (0.61).
+
 ## gmneg layout (layout/gmneg.tcl, signoff run signoff/gmneg.toml)
 1. **via.5a and via.4a with the new sizes** (drc on a trial: 28). Cause: W/nf = 6.875 um put the
    track centres off the 5 nm grid, so metal1 and via1 edges snapped apart and left 0.025 um of
