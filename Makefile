@@ -22,8 +22,12 @@ setup:
 
 # The main job: the whole amplifier on transistors at the typical corner, each
 # bench printing its figures (trim code, gain errors, bandwidth, noise, power).
-typical: setup netlists
-	@for b in func ac thd noise power pm; do \
+# The OTA and the transconductor are simulated from their layouts, so the GDS is
+# built too.
+TYPICAL_BENCHES ?= func ac thd noise power pm
+
+typical: setup netlists layout
+	@for b in $(TYPICAL_BENCHES); do \
 	  signoff sim signoff/blongm.toml $$b --corner $(CORNER) --samples 0 \
 	    --at temp=27 --at vdd=0.6 || exit 1; done
 
