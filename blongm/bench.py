@@ -128,8 +128,9 @@ class Bench:
     """One run: the deck, the ngspice image and the printed figures."""
 
     def __init__(self, name, top_text=None, cells_text=None, vdd_wave=None, emf_wave="",
-                 extra=()):
+                 extra=(), solver="klu"):
         self.name = name
+        self.solver = solver
         self.dir = os.environ.get("SIGNOFF_DIR") or os.getcwd()
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.cells_path = os.environ.get("SIGNOFF_NETLIST")
@@ -156,8 +157,18 @@ class Bench:
         self.deck = self._write(name, controls)
         self.log = open(os.path.join(self.dir, f"{name}.ngspice.log"), "w")
         self.sp = Ngspice(log=self.log)
-        self.sp.load(self.deck)
+        self.load(self.deck)
         self.code = None
+
+    def load(self, deck):
+        """Load a deck and choose its linear solver.
+
+        KLU solves the same operating points as Sparse in about 60% of the time, but
+        it breaks .noise, so the noise benches keep Sparse."""
+        if self.solver not in ("klu", "sparse"):
+            raise MeasurementError(f"unknown linear solver {self.solver!r}")
+        self.sp.load(deck)
+        self.sp.cmd(f"option {self.solver}")
 
     def _write(self, name, controls):
         vdd_wave, emf_wave, extra = self._wave
@@ -185,8 +196,8 @@ class Bench:
         for ctl in CONTROLS:
             controls += [f"b{ctl} {ctl}s 0 v = v({ctl}d) * v(vdd)",
                          f"r{ctl} {ctl}s {ctl} 1k"]
-        self.sp.load(self._write(f"{self.name}_logic",
-                                 controls + logic_lines(vvp, writes, reset_end)))
+        self.load(self._write(f"{self.name}_logic",
+                              controls + logic_lines(vvp, writes, reset_end)))
         self._levels = {}
 
     # ---- controls ---------------------------------------------------------
@@ -281,7 +292,7 @@ def bench_thd():
 
 
 def bench_noise():
-    b = Bench("noise")
+    b = Bench("noise", solver="sparse")
     b.trim()
     b.at_run_point()
     b.sp.cmd("noise v(outp,outn) vdiff dec 20 1k 100k 1")

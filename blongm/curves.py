@@ -103,8 +103,8 @@ def span(values):
 
 
 # ---- Benches -----------------------------------------------------------------
-def trimmed(name, **waves):
-    b = Bench(name, **waves)
+def trimmed(name, **options):
+    b = Bench(name, **options)
     b.trim()
     b.at_run_point()
     return b
@@ -163,7 +163,7 @@ def bench_thd_amp():
 
 
 def bench_noise_density():
-    b = trimmed("noise_density")
+    b = trimmed("noise_density", solver="sparse")
     b.sp.cmd(f"noise v(outp,outn) vdiff dec 20 {NOISE_LOW:g} {NOISE_HIGH:g}")
     b.sp.setplot_with("inoise_spectrum")
     f = b.sp.vec("frequency").real
