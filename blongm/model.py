@@ -115,6 +115,7 @@ class BlockDeck:
         self.log = open(os.path.join(workdir, f"block_{kind}.ngspice.log"), "w")
         self.sp = Ngspice(log=self.log)
         self.sp.load(deck)
+        self.sp.cmd("option klu")
         self.kind = kind
 
     def controls(self, vdd, code, bits=(1, 1, 1)):
