@@ -9,9 +9,10 @@
 .subckt blongm vdd vss inp inn outp outn vcm g0 g1 g2 t0 t1 t2 t3
 * Constant-gm reference, vcm from a replica inverter's trip point
 xref vdd vss vcm ib_ota ib_gm cgmref
-* Inverter-based OTA, CMFB on a bulk
+* Inverter-based OTA: header from a replica loop, CMFB on a footer
 xota vdd vss xp xn outp outn vcm ib_ota ota
-* Negative transconductor, cells 2, 1, 2, 4 x G_F, 4-bit trim
+* Negative transconductor: cells 2, 1, 2, 4 x G_F, 4-bit trim,
+* replica-set tails and a driven n-well
 xgm vdd vss xp xn vcm ib_gm g0 g1 g2 t0 t1 t2 t3 gmneg
 * res_high_po input and feedback branches, gain switches
 xr vdd vss inp inn xp xn outp outn vcm g0 g1 g2 rnet
