@@ -14,13 +14,13 @@ set MF               {200      0.35     20}
 set MB0              {16       1.00     1}
 set MB1              {48       1.00     3}
 set MB2              {16       1.00     1}
-set MCN              {80       1.00     4}
+set MCN              {160      1.00     8}
 set MND              {10       2.00     1}
-set MNS              {5.7      2.00     1}
+set MNS              {6        2.00     1}
 set MNP              {30       2.00     3}
 set MHR              {9.375    0.50     1}
 set MPR              {72       2.00     3}
-set MCP              {60       0.50     6}
+set MCP              {100      0.50     10}
 set MTE              {6.4      1.00     1}
 set ME1A             {15.4     2.00     1}
 set ME1B             {15.4     2.00     1}

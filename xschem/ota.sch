@@ -24,8 +24,8 @@ C {lab_pin.sym} 20 -930 0 1 {name=l2 lab=outn}
 C {lab_pin.sym} -20 -960 0 0 {name=l3 lab=xp}
 C {lab_pin.sym} 20 -960 0 1 {name=l4 lab=vbp}
 T {PMOS of inverter 1 (xp -> outn), source on the header node vsp.} 90 -1000 0 0 0.2 0.2 {}
-T {L = 2: gm/gds 79 at ss_cold; W = 2300 (92 x 25): with 0.29 V FBB it carries the} 90 -986 0 0 0.2 0.2 {}
-T {1.5 uA target at ss_cold with the header still in control (10 mV drop).} 90 -972 0 0 0.2 0.2 {}
+T {L = 2: gm/gds 79 at ss_cold; W = 2300 (92 x 25): with 0.27 V FBB it carries the} 90 -986 0 0 0.2 0.2 {}
+T {1.5 uA target at ss_cold with the header still in control (5 mV drop).} 90 -972 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -960 0 0 {name=MN1 W=3000 L=1 nf=150 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,8 +67,8 @@ C {lab_pin.sym} 20 -550 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 20 -490 0 1 {name=l18 lab=vsp}
 C {lab_pin.sym} -20 -520 0 0 {name=l19 lab=vh}
 C {lab_pin.sym} 20 -520 0 1 {name=l20 lab=vbp}
-T {Header, shared by both inverters: sets their current (about 32 x 57 nA per side).} 90 -560 0 0 0.2 0.2 {}
-T {W = 600 (30 x 20), L = 0.5: 10 mV drop at ss_cold with vh at 0.17 V (MNS saturated).} 90 -546 0 0 0.2 0.2 {}
+T {Header, shared by both inverters: sets their current (about 32 x 60 nA per side).} 90 -560 0 0 0.2 0.2 {}
+T {W = 600 (30 x 20), L = 0.5: 5 mV drop at ss_cold with vh at 0.13 V (MNS saturated).} 90 -546 0 0 0.2 0.2 {}
 T {May enter triode. Differential signals see vsp as a virtual ground.} 90 -532 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -520 0 0 {name=MF W=200 L=0.35 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l31 lab=ib}
 C {lab_pin.sym} 1420 -100 0 1 {name=l32 lab=vdd}
 T {3:1 mirror of MB0: 300 nA into the NMOS bulk diode; the current charges the} 1490 -140 0 0 0.2 0.2 {}
 T {p-well (about 40 pF) within 25 us at ss_cold.} 1490 -126 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MCN W=80 L=1 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MCN W=160 L=1 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -113,8 +113,8 @@ C {lab_pin.sym} 20 90 0 1 {name=l33 lab=vbn}
 C {lab_pin.sym} 20 150 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -20 120 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 20 120 0 1 {name=l36 lab=vbn}
-T {NMOS bulk bias: diode with gate = drain = bulk. W = 80 (4 x 20), L = 1:} 90 80 0 0 0.2 0.2 {}
-T {vbn 0.288 V at ss_cold (limit 0.3), 0.21 V at ff_hot.} 90 94 0 0 0.2 0.2 {}
+T {NMOS bulk bias: diode with gate = drain = bulk. W = 160 (8 x 20), L = 1:} 90 80 0 0 0.2 0.2 {}
+T {sized for the highest I_B (ss_cold_rlow, 1.36 x ss_cold): vbn 0.279 V there, 0.272 V at ss_cold.} 90 94 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 120 0 0 {name=MB2 W=16 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} -20 340 0 0 {name=l43 lab=nd}
 C {lab_pin.sym} 20 340 0 1 {name=l44 lab=vss}
 T {NMOS reference diode for the sinks MNS and MNP; L = 2 for output resistance.} 90 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MNS W=5.7 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MNS W=6 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,7 +144,8 @@ C {lab_pin.sym} 1420 310 0 1 {name=l45 lab=vh}
 C {lab_pin.sym} 1420 370 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1380 340 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 1420 340 0 1 {name=l48 lab=vss}
-T {Sinks 57 nA from vh (W = 5.7): the header loop's reference current.} 1490 300 0 0 0.2 0.2 {}
+T {Sinks 60 nA from vh (W = 6): the header loop's reference current. It is 5% above 57 nA} 1490 300 0 0 0.2 0.2 {}
+T {to hold gm at ss_cold with the bulk biases sized for ss_cold_rlow.} 1490 314 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=MHR W=9.375 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,7 +177,7 @@ C {lab_pin.sym} 20 810 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} -20 780 0 0 {name=l59 lab=nd}
 C {lab_pin.sym} 20 780 0 1 {name=l60 lab=vss}
 T {3:1 mirror of MND: 300 nA from the PMOS bulk diode.} 90 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 780 0 0 {name=MCP W=60 L=0.5 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 780 0 0 {name=MCP W=100 L=0.5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -185,8 +186,8 @@ C {lab_pin.sym} 1420 750 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1420 810 0 1 {name=l62 lab=vbp}
 C {lab_pin.sym} 1380 780 0 0 {name=l63 lab=vbp}
 C {lab_pin.sym} 1420 780 0 1 {name=l64 lab=vbp}
-T {PMOS bulk bias: diode with gate = drain = bulk. W = 60 (6 x 10), L = 0.5:} 1490 740 0 0 0.2 0.2 {}
-T {0.287 V FBB at ss_cold (limit 0.3), 0.066 V at ff_hot.} 1490 754 0 0 0.2 0.2 {}
+T {PMOS bulk bias: diode with gate = drain = bulk. W = 100 (10 x 10), L = 0.5:} 1490 740 0 0 0.2 0.2 {}
+T {0.283 V FBB at ss_cold_rlow (highest I_B), 0.275 V at ss_cold, 0.051 V at ff_hot.} 1490 754 0 0 0.2 0.2 {}
 T {CMFB error amplifier: drives the footer gate vf} 0 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MTE W=6.4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
