@@ -12,7 +12,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all setup netlists typical test blocks crossings signoff clean layout plots \
-        cal flow curves model-grid
+        cal flow curves model-grid mismatch mismatch-split
 all: netlists
 netlists: $(NETLISTS)
 
@@ -82,6 +82,29 @@ curves: setup netlists layout
 	signoff sim signoff/blongm.toml model --corner tt --samples 0 --out build/curves_model
 	$(PYTHON) -m blongm.plot build/curves_run \
 	  --model-gain-temp build/curves_model/spec/model/tt/model_gain_temp.csv
+
+# ---- Mismatch record ---------------------------------------------------------
+# The untrimmed 18 dB gain (code 8, 27 C, 0.6 V, tt) over 50 fixed-seed samples with
+# every device's mismatch, the OTA and gmneg extracted, outside CI (about 15 minutes
+# on three cores); build/mismatch.txt keeps each sample, the mean and the sigma.
+MISMATCH_SAMPLES ?= 50
+MISMATCH_GROUPS  := $(shell $(PYTHON) -c "from blongm.mismatch import GROUPS; \
+                      print(*['mm_' + g for g in GROUPS])" 2>/dev/null)
+
+mismatch: setup netlists layout
+	@{ signoff sim benches/mismatch.toml mm_all --corner tt --samples $(MISMATCH_SAMPLES) \
+	    -j 3 --out build/mismatch_run && \
+	  $(PYTHON) -m blongm.mismatch summary build/mismatch_run; } 2>&1 | tee build/mismatch.txt; \
+	  exit $${PIPESTATUS[0]}
+
+# The same spread split by device group on the schematic: each group draws its own
+# mismatch alone, with the same seeds (about 15 minutes on three cores);
+# build/mismatch_split.txt keeps the terms that doc/mismatch.md tabulates.
+mismatch-split: setup netlists
+	@{ signoff sim benches/mismatch.toml $(MISMATCH_GROUPS) --corner tt --schematic \
+	    --samples $(MISMATCH_SAMPLES) -j 3 --out build/mismatch_split && \
+	  $(PYTHON) -m blongm.mismatch summary build/mismatch_split; } 2>&1 \
+	  | tee build/mismatch_split.txt; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf build
