@@ -1,0 +1,202 @@
+# blongm mismatch of the 18 dB gain
+
+## 1 Method
+
+The spread that the trim must take up is the spread of the untrimmed 18 dB gain, read at
+code 8, 27 C and 0.6 V from the source EMF to outp - outn at 1 kHz. The bench
+(blongm/mismatch.py, configuration benches/mismatch.toml) runs one operating point and one
+AC point a sample, with fixed seeds (sample k uses seed k). The trim is not run, and the error
+is given against the design ratio of 8.
+
+In SKY130's ngspice models, mismatch is drawn inside the kit's subcircuit of each device, as
+a threshold shift of sw_mm_vth0/sqrt(W·L·mult) on every MOSFET and a sheet-resistance shift of
+2.06%/sqrt(W·L·mult) on every res_high_po body (and 6.3%/sqrt(W·mult) on its heads). Every instance therefore gets its own draw,
+scaled by its own area, and the draw is multiplied by the parameter mismatch_factor as seen
+from the scope the device is expanded in. The group benches use this. A `.param
+mismatch_factor=0` is placed in each of the five cells, and each instance of the chosen group
+is wrapped in a subcircuit that sets it back to 1. The draws are taken in the same order in
+either case, so sample k of a group run draws the same values for the group's devices as
+sample k of the full run. The MIM capacitors and the MOSFETs' oxide thickness carry no mismatch
+in these models.
+
+The group benches rename schematic instances and therefore run on the schematic. The
+extracted netlist orders its devices differently, so its sample k is another die than the
+schematic's sample k, and only the statistics of the two can be compared.
+
+## 2 Runs
+
+Every figure in this document comes from one of the runs in Table 1. All runs are at tt
+except the reach run.
+
+Table 1. Runs
+
+| run | command | netlist | samples |
+|-----|---------|---------|---------|
+| A | `make mismatch` (bench mm_all, output build/mismatch.txt) | ota and gmneg extracted | 50 |
+| B | `signoff sim benches/mismatch.toml` with the twelve groups of Table 3 and mm_all, `--corner tt --schematic --samples 50 -j 3` | schematic | 50 |
+| C | the same with the parts of Table 4 | schematic | 50 |
+| D | `signoff sim benches/mismatch.toml mm_reach --samples 0 -j 3` (five corners) | ota and gmneg extracted | 0 |
+| E | `signoff sim benches/blocks/cgmref.toml cgmref_op --corner tt --samples 300 -j 3` | schematic | 300 |
+
+`make mismatch-split` runs B and C together and writes build/mismatch_split.txt.
+
+## 3 Spread of the untrimmed gain
+
+The untrimmed gain error at code 8 over the 50 samples of run A is summarized in Table 2,
+together with run B for comparison.
+
+Table 2. Untrimmed 18 dB gain error at code 8, tt, 27 C, 0.6 V
+
+| run | netlist | nominal | mean | sigma | lowest | highest |
+|-----|---------|---------|------|-------|--------|---------|
+| A | extracted | +0.33% | +0.59% | 2.07% | -3.58% | +4.69% |
+| B | schematic | +0.33% | +0.71% | 2.15% | -2.78% | +5.50% |
+
+The standard error of each mean is about 0.3%, so the shift of the mean from the nominal is
+not resolved by 50 samples. The replica group of Table 3 shifts its own mean by +0.46% and
+is the likely source.
+
+## 4 Terms by block and device group
+
+The sigma of each group's shift from the nominal, with that group alone drawing mismatch, is
+listed in Table 3 (run B). The share is the term's variance over the full run's variance.
+
+Table 3. Terms of the untrimmed gain spread (run B)
+
+| group | devices | sigma | share |
+|-------|---------|-------|-------|
+| gmneg replica | MR, MRT, MRD, MRM, MRP, MRQ, well loop, kick | 1.60% | 0.56 |
+| cgmref core | MP0, MP1, MPK1 to MPK4, MN3, MN4, MNX | 0.76% | 0.13 |
+| gmneg DAC | MB, MD, MD0 to MD3 with switches, MN | 0.59% | 0.08 |
+| gmneg sinks | ML0a to ML3b, MRL | 0.55% | 0.07 |
+| cgmref mirrors | MN5, MN6 | 0.35% | 0.03 |
+| gmneg tails | MT0 to MT3, cell switches and control inverters | 0.28% | 0.02 |
+| rnet | every resistor and switch | 0.063% | 0.001 |
+| ota | every device | 0.033% | below 0.001 |
+| cgmref R_S | RS1 to RS10, RST | 0.025% | below 0.001 |
+| gmneg pairs | M0a to M3b | 0.013% | below 0.001 |
+| cgmref start-up, vcm replica | MS1 to MS3, MV1, MV2 | 0.006% | below 0.001 |
+| cfb | C1, C2 | 0 | 0 |
+
+The root sum of squares of the terms is 2.00% against 2.15% for the full run, and the
+largest difference of one sample from the nominal plus the sum of its twelve group shifts is
+0.55%. The terms add nearly in squares, and the difference comes from the replica loop,
+whose response to a large draw is not linear.
+
+The groups with the largest terms were split further (run C). The parts are given in
+Table 4.
+
+Table 4. Parts of the largest groups (run C)
+
+| part | devices | sigma |
+|------|---------|-------|
+| gmneg replica mirror | MRD, MRM (nfet 27.5/1), MRP, MRQ (pfet 16/2) | 1.54% |
+| gmneg replica unit and its tail | MR, MRT | 0.68% |
+| cgmref core mirror | MN3, MN4 | 0.57% |
+| gmneg replica sink | MRL (nfet 3/12) | 0.55% |
+| gmneg sink diode | MN (nfet 3/12) | 0.51% |
+| cgmref gm device | MP1 | 0.44% |
+| gmneg DAC base and bias diode | MB, MD | 0.35% |
+| cgmref output mirror to gmneg | MN6 | 0.35% |
+| cgmref K devices | MPK1 to MPK4 | 0.22% |
+| gmneg DAC bits | MD0 to MD3 with switches | 0.10% |
+| gmneg n-well loop | MWT, MWD, MWS, MWM, MWC | 0.033% |
+| cgmref loop devices | MP0, MNX | 0.013% |
+| gmneg cell sinks | ML0a to ML3b | 0.009% |
+
+Every large term is a current ratio in weak inversion on the path from the reference to the
+pair's tail current. The pair, the loads of the cells and the resistor ratio do not matter.
+By the kit's coefficients, the mismatch of the reference's R_S is about 0.1% of R_S. The 1.77% quoted earlier for R_S (failures
+section 4 item 7) was the printed r_s_kohm of cgmref_op, which divides R_S's voltage by
+MP1's current and so carries the MN3 to MN4 mirror error.
+
+## 5 Reductions
+
+### 5.1 cgmref
+
+Run E gives sigma(I_B) = 3.32% at ib_gm (128 nA). Three changes were simulated, and none
+was kept. Their figures are in Table 5.
+
+Table 5. cgmref changes against the present design (schematic)
+
+| change | sigma(I_B), run E | cgmref terms of the gain | settling after the ramp, tt / ss_cold | least V_DS margin over 4 U_T at ff_hot_rhigh | I_B over supply at ff_hot_rhigh |
+|--------|------|------|------|------|------|
+| present design | 3.32% | 0.84% | 12.0 / 14.2 us | +51 mV | 0.86% |
+| MP1 as two instances, MPK1 to MPK8, MN3 to MN6 at 80/4, MNX 400/4 | 2.03% | 0.58% | 29.3 / 29.6 us | -32 mV | 15.7% |
+| the same with MNX 200/4 | not run | not run | 29.8 / 29.9 us | -12 mV | 18.8% |
+| MP1 as two instances and MPK1 to MPK8 only | 2.62% | not run | 27.3 / 27.1 us | -8 mV | 1.18% |
+
+More gate area on nodes a and c slows the reference's settling by about 15 us, and the lower
+current density of the gm device takes MN4's V_DS under 4 U_T at ff_hot_rhigh. The
+reference's terms can be halved only with more current in the core, which would keep the
+density and the node time constants as they are (core and mirrors at twice the width and
+twice the current, R_S at half). That costs about 0.4 uA, and its power and start-up have not
+been simulated.
+
+### 5.2 gmneg (measured on a copy, not committed)
+
+A copy of the gmneg schematic was run with the replica mirror at 16 times its area (MRD and
+MRM at 110/4, MRP and MRQ at 64/8, the same W/L) and the sink diode MN and the replica sink
+MRL at 5/20 (2.8 times the area, W/L 0.25 as before). The results are in Table 6.
+
+Table 6. gmneg copy against the present design (schematic, tt, 50 samples)
+
+| figure | present | copy |
+|--------|---------|------|
+| nominal untrimmed error at code 8 | +0.33% | -0.28% |
+| sigma of the full run | 2.15% | 1.22% |
+| replica mirror term | 1.54% | 0.38% |
+| replica sink term | 0.55% | 0.31% |
+| sink diode term | 0.51% | 0.29% |
+
+The replica loop's phase margin, the start-up and the five corners were not run on the copy.
+The remaining gmneg terms are the replica unit and its tail (0.68%, MRT is one tail unit of
+60 um²) and the DAC base (0.35%).
+
+## 6 Reach of the trim
+
+The trim chooses the code of least error, and a least error at code 0 or 15 is an error. With
+a step L in gain per code and the nominal at code 8, an untrimmed error e is trimmed when
+-6.5·L < e < 7.5·L. The reach must therefore hold
+
+    R_up   >= 3·sigma + max(-e_corner) + L/2
+    R_down >= 3·sigma + max(+e_corner) + L/2
+
+where R_up and R_down are the gain changes from code 8 to the last codes that may be chosen
+(14 and 1), e_corner is the untrimmed error at code 8 at the trim point (27 C, 0.6 V) with
+each corner's process and passives, and the quantization S·LSB/2 = L/2 must not exceed 0.3%. The
+figures of run D are given in Table 7.
+
+Table 7. Trim point figures at the five corners (run D, extracted)
+
+| corner | error at code 8 | step around code 8 | code 15 against code 8 | code 0 against code 8 |
+|--------|------|------|------|------|
+| tt | +0.33% | 0.564% | +4.06% | -4.32% |
+| ss_cold | +0.06% | 0.573% | +4.12% | -4.38% |
+| ff_hot | -0.08% | 0.558% | +4.02% | -4.28% |
+| ss_cold_rlow | -0.61% | 0.571% | +4.10% | -4.37% |
+| ff_hot_rhigh | +0.50% | 0.561% | +4.05% | -4.30% |
+
+The step is 0.56 to 0.57% of gain (1.9 to 2.0% of g_n), so quantization is 0.28 to 0.29%
+and the step cannot grow. The steps shrink toward code 0, so the present 4-bit DAC trims errors from about -3.7% to
++4.1%. One
+of the 50 samples of run A (+4.69%) lies outside it.
+
+The reach needed for the present spread (sigma 2.07%) and for the spread with the gmneg copy
+of Section 5.2 (sigma 1.22%) is given in Table 8, with L = 0.57%.
+
+Table 8. Reach needed
+
+| spread | sigma | R_up | R_down | codes either side of nominal |
+|--------|-------|------|--------|------|
+| present | 2.07% | 7.1% | 7.0% | 12.5 |
+| gmneg copy | 1.22% | 4.6% | 4.4% | 8.1 |
+
+Neither fits the 4-bit DAC, which gives 6.5 steps upward and 7.5 downward from code 8. The
+copy's shift of the nominal (-0.6%) is not included in the second row. The proposal for
+gmneg's DAC is a fifth bit at the same step: base 34 units, bits of 1, 2, 4, 8 and 16 units,
+nominal between codes 15 and 16, which reaches about ±8.5% of gain and covers the present
+spread with margin. It moves g_n over 0.69 to 1.31 of its nominal, so every code must be
+checked against latching in the pm bench, and the trim procedure, the register and the
+calibration logic need a fifth trim bit. A 4-bit DAC is enough only if sigma falls to about
+0.9%.
