@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=c}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {MP1: gm device, W 150/L 1 = 150 um2 for sigma(I_B); L and density (~0.8 nA/sq at tt) as the gmneg pair unit} -60 45 0 0 0.15 0.15 {}
+T {MP1, MP1B: gm device, two instances W 150/L 1 (300 um2, own draws) for sigma(I_B); L and density (~0.8 nA/sq at tt) as the gmneg pair unit, hence 2 I_B in the core} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPK1 W=150 L=1 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,7 +29,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=b}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=kdrain}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=b}
-T {MPK1-MPK4: K = 4 copies of MP1, one instance each (own mismatch draw); n-well on the source b} 340 45 0 0 0.15 0.15 {}
+T {MPK1-MPK8: K = 4, eight copies of MP1, one instance each (own mismatch draw); n-well on the source b} 340 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPK2 W=150 L=1 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,6 +54,46 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=b}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=a}
 C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=kdrain}
 C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1B W=150 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=l_mp1b_s lab=vdd}
+C {lab_pin.sym} -20 -600 0 0 {name=l_mp1b_g lab=a}
+C {lab_pin.sym} 20 -570 0 1 {name=l_mp1b_d lab=c}
+C {lab_pin.sym} 20 -600 0 1 {name=l_mp1b_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MPK5 W=150 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -630 0 1 {name=l_mpk5_s lab=b}
+C {lab_pin.sym} 380 -600 0 0 {name=l_mpk5_g lab=a}
+C {lab_pin.sym} 420 -570 0 1 {name=l_mpk5_d lab=kdrain}
+C {lab_pin.sym} 420 -600 0 1 {name=l_mpk5_b lab=b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=MPK6 W=150 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 1 {name=l_mpk6_s lab=b}
+C {lab_pin.sym} 580 -600 0 0 {name=l_mpk6_g lab=a}
+C {lab_pin.sym} 620 -570 0 1 {name=l_mpk6_d lab=kdrain}
+C {lab_pin.sym} 620 -600 0 1 {name=l_mpk6_b lab=b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=MPK7 W=150 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -630 0 1 {name=l_mpk7_s lab=b}
+C {lab_pin.sym} 780 -600 0 0 {name=l_mpk7_g lab=a}
+C {lab_pin.sym} 820 -570 0 1 {name=l_mpk7_d lab=kdrain}
+C {lab_pin.sym} 820 -600 0 1 {name=l_mpk7_b lab=b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=MPK8 W=150 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -630 0 1 {name=l_mpk8_s lab=b}
+C {lab_pin.sym} 980 -600 0 0 {name=l_mpk8_g lab=a}
+C {lab_pin.sym} 1020 -570 0 1 {name=l_mpk8_d lab=kdrain}
+C {lab_pin.sym} 1020 -600 0 1 {name=l_mpk8_b lab=b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MP0 W=150 L=1 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,7 +102,15 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=a}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=a}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
-T {MP0: gate diode, a copy of MP1: its current sets the pole at a near 300 kHz, above the loop crossover (50-60 kHz)} 1240 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -600 0 0 {name=MP0B W=150 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -630 0 1 {name=l_mp0b_s lab=vdd}
+C {lab_pin.sym} 1280 -600 0 0 {name=l_mp0b_g lab=a}
+C {lab_pin.sym} 1320 -570 0 1 {name=l_mp0b_d lab=a}
+C {lab_pin.sym} 1320 -600 0 1 {name=l_mp0b_b lab=vdd}
+T {MP0, MP0B: gate diode, a copy of MP1: its current sets the pole at a near 300 kHz, above the loop crossover (50-60 kHz)} 1240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RS1 W=0.69 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1600 30 0 1 {name=l26 lab=r1}
@@ -84,32 +132,12 @@ C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RS5 W=0.69 L=86 model=res_high
 C {lab_pin.sym} 2400 -30 0 1 {name=l37 lab=r4}
 C {lab_pin.sym} 2400 30 0 1 {name=l38 lab=r5}
 C {lab_pin.sym} 2380 0 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RS6 W=0.69 L=86 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 -30 0 1 {name=l40 lab=r5}
-C {lab_pin.sym} 2600 30 0 1 {name=l41 lab=r6}
-C {lab_pin.sym} 2580 0 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RS7 W=0.69 L=86 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 -30 0 1 {name=l43 lab=r6}
-C {lab_pin.sym} 2800 30 0 1 {name=l44 lab=r7}
-C {lab_pin.sym} 2780 0 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=RS8 W=0.69 L=86 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 -30 0 1 {name=l46 lab=r7}
-C {lab_pin.sym} 3000 30 0 1 {name=l47 lab=r8}
-C {lab_pin.sym} 2980 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3200 0 0 0 {name=RS9 W=0.69 L=86 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3200 -30 0 1 {name=l49 lab=r8}
-C {lab_pin.sym} 3200 30 0 1 {name=l50 lab=r9}
-C {lab_pin.sym} 3180 0 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3400 0 0 0 {name=RS10 W=0.69 L=86 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3400 -30 0 1 {name=l52 lab=r9}
-C {lab_pin.sym} 3400 30 0 1 {name=l53 lab=r10}
-C {lab_pin.sym} 3380 0 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=RST W=0.69 L=82.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3600 -30 0 1 {name=l55 lab=r10}
+C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=RST W=0.69 L=40.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 -30 0 1 {name=l55 lab=r5}
 C {lab_pin.sym} 3600 30 0 1 {name=l56 lab=b}
 C {lab_pin.sym} 3580 0 0 0 {name=l57 lab=vss}
-T {RST: tail, L 82.3: I_B = 128 nA at tt} 3540 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN3 W=40 L=4 nf=4 mult=1
+T {RST: tail, L 40.2: 2 I_B = 256 nA in the core at tt} 3540 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN3 W=80 L=4 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -117,8 +145,8 @@ C {lab_pin.sym} 20 270 0 1 {name=l58 lab=c}
 C {lab_pin.sym} -20 300 0 0 {name=l59 lab=c}
 C {lab_pin.sym} 20 330 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l61 lab=vss}
-T {MN3: mirror diode, W 40/L 4 = 160 um2 (ratio mismatch); wide so the PMOS keep 4 U_T at ss_cold, 0.55 V} -60 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MN4 W=40 L=4 nf=4 mult=1
+T {MN3: mirror diode at 2 I_B, W 80/L 4 = 320 um2 (ratio mismatch to MN4 and MN6); wide so the PMOS keep 4 U_T at ss_cold, 0.55 V} -60 345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MN4 W=80 L=4 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -127,7 +155,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l63 lab=c}
 C {lab_pin.sym} 320 330 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l65 lab=vss}
 T {MN4: sinks I(MP1) from kdrain; KCL at kdrain sets I(MPK) = I(MP1)} 240 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNX W=200 L=4 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNX W=400 L=4 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -135,7 +163,7 @@ C {lab_pin.sym} 620 270 0 1 {name=l66 lab=a}
 C {lab_pin.sym} 580 300 0 0 {name=l67 lab=kdrain}
 C {lab_pin.sym} 620 330 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l69 lab=vss}
-T {MNX: loop amplifier, W 200/L 4 (5x the MN3 density of MP0 current): kdrain sits I R_S below c, so MPK (source at b) and MP1 see equal V_SD; gm R_S 1.34 against 1.26-1.30 with kdrain = c} 540 345 0 0 0.15 0.15 {}
+T {MNX: loop amplifier, W 400/L 4 (5x the MN3 density of MP0 current): kdrain sits I R_S below c, so MPK (source at b) and MP1 see equal V_SD; gm R_S 1.34 against 1.26-1.30 with kdrain = c} 540 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MN5 W=40 L=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,7 +172,7 @@ C {lab_pin.sym} 920 270 0 1 {name=l70 lab=ib_ota}
 C {lab_pin.sym} 880 300 0 0 {name=l71 lab=c}
 C {lab_pin.sym} 920 330 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l73 lab=vss}
-T {MN5: output to ota (1:1, MN3 geometry)} 840 345 0 0 0.15 0.15 {}
+T {MN5: output to ota, W 40/L 4 (1:2 from MN3, its density)} 840 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MN6 W=40 L=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -153,11 +181,11 @@ C {lab_pin.sym} 1220 270 0 1 {name=l74 lab=ib_gm}
 C {lab_pin.sym} 1180 300 0 0 {name=l75 lab=c}
 C {lab_pin.sym} 1220 330 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l77 lab=vss}
-T {MN6: output to gmneg (1:1)} 1140 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CK W=36.0 L=36.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {MN6: output to gmneg (1:2)} 1140 345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CK W=51.0 L=51.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l78 lab=kdrain}
 C {lab_pin.sym} 1500 330 0 1 {name=l79 lab=vdd}
-T {CK: MIM 36.0 x 36.0 um (2.6 pF), the loop's dominant pole (30 dB, PM >= 50 deg at every corner); tied to vdd so kdrain rises with the supply ramp and the core starts on its own} 1440 345 0 0 0.15 0.15 {}
+T {CK: MIM 51.0 x 51.0 um (5.2 pF, twice the gm of MNX), the loop's dominant pole (30 dB, PM >= 50 deg at every corner); tied to vdd so kdrain rises with the supply ramp and the core starts on its own} 1440 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 300 0 0 {name=MS2 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,7 +204,7 @@ C {lab_pin.sym} 2180 300 0 0 {name=l85 lab=c}
 C {lab_pin.sym} 2220 330 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 2220 300 0 1 {name=l87 lab=vss}
 T {MS3: start-up, W 16/L 0.5 mirrors about 3 I_B from c: holds s at ground once the core runs} 2140 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 300 0 0 {name=MS1 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 300 0 0 {name=MS1 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -184,7 +212,7 @@ C {lab_pin.sym} 2520 270 0 1 {name=l88 lab=a}
 C {lab_pin.sym} 2480 300 0 0 {name=l89 lab=s}
 C {lab_pin.sym} 2520 330 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 2520 300 0 1 {name=l91 lab=vss}
-T {MS1: start-up, pulls a down while s is high} 2440 345 0 0 0.15 0.15 {}
+T {MS1: start-up, W 2/L 0.5, pulls a down while s is high (twice the gate area on a)} 2440 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 1000 0 0 {name=MV1 W=20 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

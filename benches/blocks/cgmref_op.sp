@@ -22,10 +22,12 @@ let ib_ota_na  = -i(vio)*1e9
 let ib_gm_na   = -i(vig)*1e9
 let vcm_mv     = v(vcm)*1e3
 let i_total_ua = (-i(vdd) - i(vio) - i(vig))*1e6
-let i1         = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
+* The gm device is two instances, MP1 and MP1B.
+let i1         = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xmp1b.msky130_fd_pr__pfet_01v8_lvt[id])
 let r_s_kohm   = (v(vdd) - v(xdut.b))/i1/1e3
-let gm_rs      = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]*r_s_kohm*1e3
-let density    = i1*1e9/150
+let gm1        = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xmp1b.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_rs      = gm1*r_s_kohm*1e3
+let density    = i1*1e9/300
 echo "ib_ota_na = $&ib_ota_na"
 echo "ib_gm_na = $&ib_gm_na"
 echo "vcm_mv = $&vcm_mv"
