@@ -185,7 +185,7 @@ T {MN6: output to gmneg (1:2)} 1140 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CK W=51.0 L=51.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l78 lab=kdrain}
 C {lab_pin.sym} 1500 330 0 1 {name=l79 lab=vdd}
-T {CK: MIM 51.0 x 51.0 um (5.2 pF, twice the gm of MNX), the loop's dominant pole (30 dB, PM >= 50 deg at every corner); tied to vdd so kdrain rises with the supply ramp and the core starts on its own} 1440 345 0 0 0.15 0.15 {}
+T {CK: MIM 51.0 x 51.0 um (5.2 pF), the loop's dominant pole (30 dB), doubled with the gm of MNX so the crossover stays where the 2.6 pF design had PM >= 50 deg; tied to vdd so kdrain rises with the supply ramp and the core starts on its own} 1440 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 300 0 0 {name=MS2 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

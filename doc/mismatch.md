@@ -32,27 +32,31 @@ Table 1. Runs
 
 | run | command | netlist | samples |
 |-----|---------|---------|---------|
-| A | `make mismatch` (bench mm_all, output build/mismatch.txt) | ota and gmneg extracted | 50 |
+| A | `make mismatch` (bench mm_all, output build/mismatch.txt), earlier cgmref | ota and gmneg extracted | 50 |
+| A2 | `make mismatch` with the cgmref of Section 5.1 | ota and gmneg extracted | 50 |
 | B | `signoff sim benches/mismatch.toml` with the twelve groups of Table 3 and mm_all, `--corner tt --schematic --samples 50 -j 3` | schematic | 50 |
 | C | the same with the parts of Table 4 | schematic | 50 |
 | D | `signoff sim benches/mismatch.toml mm_reach --samples 0 -j 3` (five corners) | ota and gmneg extracted | 0 |
 | E | `signoff sim benches/blocks/cgmref.toml cgmref_op --corner tt --samples 300 -j 3` | schematic | 300 |
 
-`make mismatch-split` runs B and C together and writes build/mismatch_split.txt.
+Runs A to E were made with the cgmref that preceded the change of Section 5.1, and run A2
+after it. `make mismatch-split` runs B and C together and writes build/mismatch_split.txt.
 
 ## 3 Spread of the untrimmed gain
 
-The untrimmed gain error at code 8 over the 50 samples of run A is summarized in Table 2,
-together with run B for comparison.
+The untrimmed gain error at code 8 over the 50 samples of runs A and A2 is summarized in
+Table 2, together with run B for comparison.
 
 Table 2. Untrimmed 18 dB gain error at code 8, tt, 27 C, 0.6 V
 
 | run | netlist | nominal | mean | sigma | lowest | highest |
 |-----|---------|---------|------|-------|--------|---------|
 | A | extracted | +0.33% | +0.59% | 2.07% | -3.58% | +4.69% |
+| A2 | extracted | +0.35% | +0.44% | 2.05% | -3.46% | +4.69% |
 | B | schematic | +0.33% | +0.71% | 2.15% | -2.78% | +5.50% |
 
-The standard error of each mean is about 0.3%, so the shift of the mean from the nominal is
+The cgmref change lowers the whole spread by less than the 10% uncertainty of a sigma from
+50 samples, as Table 3 leads one to expect. The standard error of each mean is about 0.3%, so the shift of the mean from the nominal is
 not resolved by 50 samples. The replica group of Table 3 shifts its own mean by +0.46% and
 is the likely source.
 
@@ -114,32 +118,58 @@ MP1's current and so carries the MN3 to MN4 mirror error.
 
 ### 5.1 cgmref
 
-Run E gives sigma(I_B) = 3.32% at ib_gm (128 nA). Three changes were simulated, and none
-was kept. Their figures are in Table 5.
+Run E gives sigma(I_B) = 3.32% at ib_gm (128 nA) for the design of Tables 3 and 4. The
+reference's terms come from the ratios MP1 to MPK, MN3 to MN4 and MN3 to MN6, all in weak
+inversion, so they fall only with gate area. Gate area on nodes a and c sets the time
+constants of the core, and the gm device's current density must follow the pair's. The kept
+change therefore doubles the core's width and its current together: MP1 and MP0 are two
+instances each, MPK1 to MPK8 keep K = 4, MN3 and MN4 are 80/4, MNX is 400/4, CK is 5.2 pF,
+MS1 is 2/0.5, and R_S is halved (RS1 to RS5 and a tail of 40.2 um). MN5 and MN6 stay 40/4 and
+mirror 1:2, so both outputs keep I_B. The densities, the node time constants and the
+operating points of the core are those of the earlier design. Table 5 compares the kept
+change with the earlier design and with the attempts that were dropped.
 
-Table 5. cgmref changes against the present design (schematic)
+Table 5. cgmref changes (schematic)
 
 | change | sigma(I_B), run E | cgmref terms of the gain | settling after the ramp, tt / ss_cold | least V_DS margin over 4 U_T at ff_hot_rhigh | I_B over supply at ff_hot_rhigh |
 |--------|------|------|------|------|------|
-| present design | 3.32% | 0.84% | 12.0 / 14.2 us | +51 mV | 0.86% |
-| MP1 as two instances, MPK1 to MPK8, MN3 to MN6 at 80/4, MNX 400/4 | 2.03% | 0.58% | 29.3 / 29.6 us | -32 mV | 15.7% |
-| the same with MNX 200/4 | not run | not run | 29.8 / 29.9 us | -12 mV | 18.8% |
-| MP1 as two instances and MPK1 to MPK8 only | 2.62% | not run | 27.3 / 27.1 us | -8 mV | 1.18% |
+| earlier design | 3.32% | 0.84% | 12.0 / 14.2 us | +51 mV | 0.86% |
+| kept: core at twice the width and current | 2.51% | 0.69% | 7.9 / 11.3 us | +51 mV | 0.86% |
+| dropped: MP1 as two instances, MPK1 to MPK8, MN3 to MN6 at 80/4, MNX 400/4, same current | 2.03% | 0.58% | 29.3 / 29.6 us | -32 mV | 15.7% |
+| dropped: the same with MNX 200/4 | not run | not run | 29.8 / 29.9 us | -12 mV | 18.8% |
+| dropped: MP1 as two instances and MPK1 to MPK8 only, same current | 2.62% | not run | 27.3 / 27.1 us | -8 mV | 1.18% |
+| dropped: the kept change with MN6 at 80/8 | not run | not run | 14.0 / 14.8 us | +51 mV | 0.86% |
 
-More gate area on nodes a and c slows the reference's settling by about 15 us, and the lower
-current density of the gm device takes MN4's V_DS under 4 U_T at ff_hot_rhigh. The
-reference's terms can be halved only with more current in the core, which would keep the
-density and the node time constants as they are (core and mirrors at twice the width and
-twice the current, R_S at half). That costs about 0.4 uA, and its power and start-up have not
-been simulated.
+At the same current, more gate area slows the reference's settling by about 15 us, and the
+lower density of the gm device takes MN4's V_DS under 4 U_T at ff_hot_rhigh. MN6 at 80/8
+mirrors 17% more than MN5 at 40/4 (151 against 129 nA at tt), since the two lengths differ
+in threshold, and it slows the settling again.
+
+The kept change gives the figures of Table 6 at the five corners of
+benches/blocks/cgmref.toml. I_B and gm·R_S are those of the earlier design to within 0.2%.
+
+Table 6. cgmref_op and cgmref_startup with the kept change (schematic)
+
+| corner | I_B (ib_gm) | gm·R_S | I_B over 0.55 to 0.65 V | least V_DS margin | settling after the ramp | supply current |
+|--------|------|------|------|------|------|------|
+| tt | 128.5 nA | 1.341 | 0.91% | +153 mV | 7.9 us | 1.07 uA |
+| ss_cold | 105.1 nA | 1.327 | 1.01% | +87 mV | 11.3 us | 0.88 uA |
+| ff_hot | 167.4 nA | 1.363 | 0.83% | +65 mV | 4.0 us | 2.06 uA |
+| ss_cold_rlow | 142.9 nA | 1.319 | 1.00% | +74 mV | 13.2 us | 1.20 uA |
+| ff_hot_rhigh | 122.6 nA | 1.370 | 0.86% | +51 mV | 8.0 us | 1.21 uA |
+
+The supply current at tt rises from 0.69 to 1.07 uA (budget 1.3 uA). gm·R_S at ss_cold_rlow
+(1.319) is 0.002 above the row's floor, as it was before the change. With the kept change,
+the reference's terms of the gain are 0.58% (core) and 0.38% (MN6 against MN3) in a run
+of the groups ref_core and ref_mirrors over 50 samples. MN6 is now the largest of them.
 
 ### 5.2 gmneg (measured on a copy, not committed)
 
 A copy of the gmneg schematic was run with the replica mirror at 16 times its area (MRD and
 MRM at 110/4, MRP and MRQ at 64/8, the same W/L) and the sink diode MN and the replica sink
-MRL at 5/20 (2.8 times the area, W/L 0.25 as before). The results are in Table 6.
+MRL at 5/20 (2.8 times the area, W/L 0.25 as before). The results are in Table 7.
 
-Table 6. gmneg copy against the present design (schematic, tt, 50 samples)
+Table 7. gmneg copy against the present design (schematic, tt, 50 samples)
 
 | figure | present | copy |
 |--------|---------|------|
@@ -165,9 +195,9 @@ a step L in gain per code and the nominal at code 8, an untrimmed error e is tri
 where R_up and R_down are the gain changes from code 8 to the last codes that may be chosen
 (14 and 1), e_corner is the untrimmed error at code 8 at the trim point (27 C, 0.6 V) with
 each corner's process and passives, and the quantization S·LSB/2 = L/2 must not exceed 0.3%. The
-figures of run D are given in Table 7.
+figures of run D are given in Table 8.
 
-Table 7. Trim point figures at the five corners (run D, extracted)
+Table 8. Trim point figures at the five corners (run D, extracted)
 
 | corner | error at code 8 | step around code 8 | code 15 against code 8 | code 0 against code 8 |
 |--------|------|------|------|------|
@@ -180,12 +210,12 @@ Table 7. Trim point figures at the five corners (run D, extracted)
 The step is 0.56 to 0.57% of gain (1.9 to 2.0% of g_n), so quantization is 0.28 to 0.29%
 and the step cannot grow. The steps shrink toward code 0, so the present 4-bit DAC trims errors from about -3.7% to
 +4.1%. One
-of the 50 samples of run A (+4.69%) lies outside it.
+of the 50 samples of run A (+4.69%) lies outside it, and one of run A2 (+4.69%).
 
 The reach needed for the present spread (sigma 2.07%) and for the spread with the gmneg copy
-of Section 5.2 (sigma 1.22%) is given in Table 8, with L = 0.57%.
+of Section 5.2 (sigma 1.22%) is given in Table 9, with L = 0.57%.
 
-Table 8. Reach needed
+Table 9. Reach needed
 
 | spread | sigma | R_up | R_down | codes either side of nominal |
 |--------|-------|------|--------|------|
