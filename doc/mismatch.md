@@ -10,14 +10,14 @@ is given against the design ratio of 8.
 
 In SKY130's ngspice models, mismatch is drawn inside the kit's subcircuit of each device, as
 a threshold shift of sw_mm_vth0/sqrt(W·L·mult) on every MOSFET and a sheet-resistance shift of
-2.06%/sqrt(W·L·mult) on every res_high_po body (and 6.3%/sqrt(W·mult) on its heads). Every instance therefore gets its own draw,
-scaled by its own area, and the draw is multiplied by the parameter mismatch_factor as seen
+2.06%/sqrt(W·L·mult) on every res_high_po body (and 6.3%/sqrt(W·mult) on its heads). Every
+instance therefore gets its own draw, scaled by its own area, and the draw is multiplied by the parameter mismatch_factor as seen
 from the scope the device is expanded in. The group benches use this. A `.param
 mismatch_factor=0` is placed in each of the five cells, and each instance of the chosen group
 is wrapped in a subcircuit that sets it back to 1. The draws are taken in the same order in
 either case, so sample k of a group run draws the same values for the group's devices as
-sample k of the full run. The MIM capacitors and the MOSFETs' oxide thickness carry no mismatch
-in these models.
+sample k of the full run. The MIM capacitors and the MOSFETs' oxide thickness carry no
+mismatch in these models.
 
 The group benches rename schematic instances and therefore run on the schematic. The
 extracted netlist orders its devices differently, so its sample k is another die than the
@@ -38,9 +38,12 @@ Table 1. Runs
 | C | the same with the parts of Table 4 | schematic | 50 |
 | D | `signoff sim benches/mismatch.toml mm_reach --samples 0 -j 3` (five corners) | ota and gmneg extracted | 0 |
 | E | `signoff sim benches/blocks/cgmref.toml cgmref_op --corner tt --samples 300 -j 3` | schematic | 300 |
+| F | `signoff sim benches/blocks/cgmref.toml cgmref_op cgmref_startup --samples 0 -j 3` (five corners) | schematic | 0 |
+| G | `signoff sim signoff/blongm.toml power --corner tt` and `startup --corner ss_cold`, `--samples 0` | ota and gmneg extracted | 0 |
 
-Runs A to E were made with the cgmref that preceded the change of Section 5.1, and run A2
-after it. `make mismatch-split` runs B and C together and writes build/mismatch_split.txt.
+Runs A to D were made with the cgmref that preceded the change of Section 5.1, and runs A2
+and G after it. Runs E and F and the groups ref_core and ref_mirrors of run B were repeated
+for each cgmref variant of Table 5. `make mismatch-split` runs B and C together and writes build/mismatch_split.txt.
 
 ## 3 Spread of the untrimmed gain
 
@@ -56,8 +59,8 @@ Table 2. Untrimmed 18 dB gain error at code 8, tt, 27 C, 0.6 V
 | B | schematic | +0.33% | +0.71% | 2.15% | -2.78% | +5.50% |
 
 The cgmref change lowers the whole spread by less than the 10% uncertainty of a sigma from
-50 samples, as Table 3 leads one to expect. The standard error of each mean is about 0.3%, so the shift of the mean from the nominal is
-not resolved by 50 samples. The replica group of Table 3 shifts its own mean by +0.46% and
+50 samples, as Table 3 leads one to expect. The standard error of each mean is about 0.3%,
+so the shift of the mean from the nominal is not resolved by 50 samples. The replica group of Table 3 shifts its own mean by +0.46% and
 is the likely source.
 
 ## 4 Terms by block and device group
@@ -159,7 +162,9 @@ Table 6. cgmref_op and cgmref_startup with the kept change (schematic)
 | ff_hot_rhigh | 122.6 nA | 1.370 | 0.86% | +51 mV | 8.0 us | 1.21 uA |
 
 The supply current at tt rises from 0.69 to 1.07 uA (budget 1.3 uA). gm·R_S at ss_cold_rlow
-(1.319) is 0.002 above the row's floor, as it was before the change. With the kept change,
+(1.319) is 0.002 above the row's floor, as it was before the change. With the ota and gmneg
+extracted (run G), the supply power at tt is 4.59 uW against 4.36 uW before, and the whole
+amplifier's start-up at ss_cold is 68.6 us against 68.4 us, which is set by gmneg. With the kept change,
 the reference's terms of the gain are 0.58% (core) and 0.38% (MN6 against MN3) in a run
 of the groups ref_core and ref_mirrors over 50 samples. MN6 is now the largest of them.
 
