@@ -2,31 +2,31 @@
 
 ## 1 Method
 
-The spread that the trim must take up is the spread of the untrimmed 18 dB gain, read at
-code 8, 27 C and 0.6 V from the source EMF to outp - outn at 1 kHz. The bench
-(blongm/mismatch.py, configuration benches/mismatch.toml) runs one operating point and one
-AC point a sample, with fixed seeds (sample k uses seed k). The trim is not run, and the error
-is given against the design ratio of 8.
+The spread that the trim must take up is the spread of the untrimmed 18 dB gain, read at code
+8, 27 C and 0.6 V from the source EMF to outp - outn at 1 kHz. The bench (blongm/mismatch.py,
+configuration benches/mismatch.toml) runs one operating point and one AC point a sample, with
+fixed seeds (sample k uses seed k). The trim is not run, and the error is given against the
+design ratio of 8.
 
-In SKY130's ngspice models, mismatch is drawn inside the kit's subcircuit of each device, as
-a threshold shift of sw_mm_vth0/sqrt(W·L·mult) on every MOSFET and a sheet-resistance shift of
+In SKY130's ngspice models, mismatch is drawn inside the kit's subcircuit of each device, as a
+threshold shift of sw_mm_vth0/sqrt(W·L·mult) on every MOSFET and a sheet-resistance shift of
 2.06%/sqrt(W·L·mult) on every res_high_po body (and 6.3%/sqrt(W·mult) on its heads). Every
-instance therefore gets its own draw, scaled by its own area, and the draw is multiplied by the parameter mismatch_factor as seen
-from the scope the device is expanded in. The group benches use this. A `.param
-mismatch_factor=0` is placed in each of the five cells, and each instance of the chosen group
-is wrapped in a subcircuit that sets it back to 1. The draws are taken in the same order in
-either case, so sample k of a group run draws the same values for the group's devices as
-sample k of the full run. The MIM capacitors and the MOSFETs' oxide thickness carry no
-mismatch in these models.
+instance therefore gets its own draw, scaled by its own area, and the draw is multiplied by
+the parameter mismatch_factor as seen from the scope the device is expanded in. The group
+benches use this. A `.param mismatch_factor=0` is placed in each of the five cells, and each
+instance of the chosen group is wrapped in a subcircuit that sets it back to 1. The draws are
+taken in the same order in either case, so sample k of a group run draws the same values for
+the group's devices as sample k of the full run. The MIM capacitors and the MOSFETs' oxide
+thickness carry no mismatch in these models.
 
-The group benches rename schematic instances and therefore run on the schematic. The
-extracted netlist orders its devices differently, so its sample k is another die than the
-schematic's sample k, and only the statistics of the two can be compared.
+The group benches rename schematic instances and therefore run on the schematic. The extracted
+netlist orders its devices differently, so its sample k is another die than the schematic's
+sample k, and only the statistics of the two can be compared.
 
 ## 2 Runs
 
-Every figure in this document comes from one of the runs in Table 1. All runs are at tt
-except the reach run.
+Every figure in this document comes from one of the runs in Table 1. All runs are at tt except
+the reach run.
 
 Table 1. Runs
 
@@ -41,9 +41,10 @@ Table 1. Runs
 | F | `signoff sim benches/blocks/cgmref.toml cgmref_op cgmref_startup --samples 0 -j 3` (five corners) | schematic | 0 |
 | G | `signoff sim signoff/blongm.toml power --corner tt` and `startup --corner ss_cold`, `--samples 0` | ota and gmneg extracted | 0 |
 
-Runs A to D were made with the cgmref that preceded the change of Section 5.1, and runs A2
-and G after it. Runs E and F and the groups ref_core and ref_mirrors of run B were repeated
-for each cgmref variant of Table 5. `make mismatch-split` runs B and C together and writes build/mismatch_split.txt.
+Runs A to D were made with the cgmref that preceded the change of Section 5.1, and runs A2 and
+G after it. Runs E and F and the groups ref_core and ref_mirrors of run B were repeated for
+each cgmref variant of Table 5. `make mismatch-split` runs B and C together and writes
+build/mismatch_split.txt.
 
 ## 3 Spread of the untrimmed gain
 
@@ -58,10 +59,10 @@ Table 2. Untrimmed 18 dB gain error at code 8, tt, 27 C, 0.6 V
 | A2 | extracted | +0.35% | +0.44% | 2.05% | -3.46% | +4.69% |
 | B | schematic | +0.33% | +0.71% | 2.15% | -2.78% | +5.50% |
 
-The cgmref change lowers the whole spread by less than the 10% uncertainty of a sigma from
-50 samples, as Table 3 leads one to expect. The standard error of each mean is about 0.3%,
-so the shift of the mean from the nominal is not resolved by 50 samples. The replica group of Table 3 shifts its own mean by +0.46% and
-is the likely source.
+The cgmref change lowers the whole spread by less than the 10% uncertainty of a sigma from 50
+samples, as Table 3 leads one to expect. The standard error of each mean is about 0.3%, so the
+shift of the mean from the nominal is not resolved by 50 samples. The replica group of Table 3
+shifts its own mean by +0.46% and is the likely source.
 
 ## 4 Terms by block and device group
 
@@ -85,10 +86,10 @@ Table 3. Terms of the untrimmed gain spread (run B)
 | cgmref start-up, vcm replica | MS1 to MS3, MV1, MV2 | 0.006% | below 0.001 |
 | cfb | C1, C2 | 0 | 0 |
 
-The root sum of squares of the terms is 2.00% against 2.15% for the full run, and the
-largest difference of one sample from the nominal plus the sum of its twelve group shifts is
-0.55%. The terms add nearly in squares, and the difference comes from the replica loop,
-whose response to a large draw is not linear.
+The root sum of squares of the terms is 2.00% against 2.15% for the full run, and the largest
+difference of one sample from the nominal plus the sum of its twelve group shifts is 0.55%.
+The terms add nearly in squares, and the difference comes from the replica loop, whose
+response to a large draw is not linear.
 
 The groups with the largest terms were split further (run C). The parts are given in
 Table 4.
@@ -112,10 +113,10 @@ Table 4. Parts of the largest groups (run C)
 | gmneg cell sinks | ML0a to ML3b | 0.009% |
 
 Every large term is a current ratio in weak inversion on the path from the reference to the
-pair's tail current. The pair, the loads of the cells and the resistor ratio do not matter.
-By the kit's coefficients, the mismatch of the reference's R_S is about 0.1% of R_S. The 1.77% quoted earlier for R_S (failures
-section 4 item 7) was the printed r_s_kohm of cgmref_op, which divides R_S's voltage by
-MP1's current and so carries the MN3 to MN4 mirror error.
+pair's tail current. The pair, the loads of the cells and the resistor ratio do not matter. By
+the kit's coefficients, the mismatch of the reference's R_S is about 0.1% of R_S. The 1.77%
+quoted earlier for R_S (failures section 4 item 7) was the printed r_s_kohm of cgmref_op,
+which divides R_S's voltage by MP1's current and so carries the MN3 to MN4 mirror error.
 
 ## 5 Reductions
 
@@ -126,11 +127,11 @@ reference's terms come from the ratios MP1 to MPK, MN3 to MN4 and MN3 to MN6, al
 inversion, so they fall only with gate area. Gate area on nodes a and c sets the time
 constants of the core, and the gm device's current density must follow the pair's. The kept
 change therefore doubles the core's width and its current together: MP1 and MP0 are two
-instances each, MPK1 to MPK8 keep K = 4, MN3 and MN4 are 80/4, MNX is 400/4, CK is 5.2 pF,
-MS1 is 2/0.5, and R_S is halved (RS1 to RS5 and a tail of 40.2 um). MN5 and MN6 stay 40/4 and
-mirror 1:2, so both outputs keep I_B. The densities, the node time constants and the
-operating points of the core are those of the earlier design. Table 5 compares the kept
-change with the earlier design and with the attempts that were dropped.
+instances each, MPK1 to MPK8 keep K = 4, MN3 and MN4 are 80/4, MNX is 400/4, CK is 5.2 pF, MS1
+is 2/0.5, and R_S is halved (RS1 to RS5 and a tail of 40.2 um). MN5 and MN6 stay 40/4 and
+mirror 1:2, so both outputs keep I_B. The densities, the node time constants and the operating
+points of the core are those of the earlier design. Table 5 compares the kept change with the
+earlier design and with the attempts that were dropped.
 
 Table 5. cgmref changes (schematic)
 
@@ -145,8 +146,8 @@ Table 5. cgmref changes (schematic)
 
 At the same current, more gate area slows the reference's settling by about 15 us, and the
 lower density of the gm device takes MN4's V_DS under 4 U_T at ff_hot_rhigh. MN6 at 80/8
-mirrors 17% more than MN5 at 40/4 (151 against 129 nA at tt), since the two lengths differ
-in threshold, and it slows the settling again.
+mirrors 17% more than MN5 at 40/4 (151 against 129 nA at tt), since the two lengths differ in
+threshold, and it slows the settling again.
 
 The kept change gives the figures of Table 6 at the five corners of
 benches/blocks/cgmref.toml. I_B and gm·R_S are those of the earlier design to within 0.2%.
@@ -164,9 +165,9 @@ Table 6. cgmref_op and cgmref_startup with the kept change (schematic)
 The supply current at tt rises from 0.69 to 1.07 uA (budget 1.3 uA). gm·R_S at ss_cold_rlow
 (1.319) is 0.002 above the row's floor, as it was before the change. With the ota and gmneg
 extracted (run G), the supply power at tt is 4.59 uW against 4.36 uW before, and the whole
-amplifier's start-up at ss_cold is 68.6 us against 68.4 us, which is set by gmneg. With the kept change,
-the reference's terms of the gain are 0.58% (core) and 0.38% (MN6 against MN3) in a run
-of the groups ref_core and ref_mirrors over 50 samples. MN6 is now the largest of them.
+amplifier's start-up at ss_cold is 68.6 us against 68.4 us, which is set by gmneg. With the
+kept change, the reference's terms of the gain are 0.58% (core) and 0.38% (MN6 against MN3) in
+a run of the groups ref_core and ref_mirrors over 50 samples. MN6 is now the largest of them.
 
 ### 5.2 gmneg (measured on a copy, not committed)
 
@@ -185,8 +186,8 @@ Table 7. gmneg copy against the present design (schematic, tt, 50 samples)
 | sink diode term | 0.51% | 0.29% |
 
 The replica loop's phase margin, the start-up and the five corners were not run on the copy.
-The remaining gmneg terms are the replica unit and its tail (0.68%, MRT is one tail unit of
-60 um²) and the DAC base (0.35%).
+The remaining gmneg terms are the replica unit and its tail (0.68%, MRT is one tail unit of 60
+um²) and the DAC base (0.35%).
 
 ## 6 Reach of the trim
 
@@ -199,8 +200,8 @@ a step L in gain per code and the nominal at code 8, an untrimmed error e is tri
 
 where R_up and R_down are the gain changes from code 8 to the last codes that may be chosen
 (14 and 1), e_corner is the untrimmed error at code 8 at the trim point (27 C, 0.6 V) with
-each corner's process and passives, and the quantization S·LSB/2 = L/2 must not exceed 0.3%. The
-figures of run D are given in Table 8.
+each corner's process and passives, and the quantization S·LSB/2 = L/2 must not exceed 0.3%.
+The figures of run D are given in Table 8.
 
 Table 8. Trim point figures at the five corners (run D, extracted)
 
@@ -212,10 +213,10 @@ Table 8. Trim point figures at the five corners (run D, extracted)
 | ss_cold_rlow | -0.61% | 0.571% | +4.10% | -4.37% |
 | ff_hot_rhigh | +0.50% | 0.561% | +4.05% | -4.30% |
 
-The step is 0.56 to 0.57% of gain (1.9 to 2.0% of g_n), so quantization is 0.28 to 0.29%
-and the step cannot grow. The steps shrink toward code 0, so the present 4-bit DAC trims errors from about -3.7% to
-+4.1%. One
-of the 50 samples of run A (+4.69%) lies outside it, and one of run A2 (+4.69%).
+The step is 0.56 to 0.57% of gain (1.9 to 2.0% of g_n), so quantization is 0.28 to 0.29% and
+the step cannot grow. The steps shrink toward code 0, so the present 4-bit DAC trims errors
+from about -3.7% to +4.1%. One of the 50 samples of run A (+4.69%) lies outside it, and one of
+run A2 (+4.69%).
 
 The reach needed for the present spread (sigma 2.07%) and for the spread with the gmneg copy
 of Section 5.2 (sigma 1.22%) is given in Table 9, with L = 0.57%.
