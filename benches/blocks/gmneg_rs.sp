@@ -65,8 +65,14 @@ xrs10 s10 s9  0 sky130_fd_pr__res_high_po W=0.69 L=86
 xrst  sx  s10 0 sky130_fd_pr__res_high_po W=0.69 L=82.3
 esx   sx   0    xref.b 0 1
 
+*---- Sweep handles: pair well bias and I_B -----------------------------------
+* rwf is 1 TOhm until a sweep forces vwell through it
+vwf   wf   0    dc 0
+rwf   wf   xdut.vwell  1e12
+iib   ib   0    dc 0
+
 .control
-save i(vxp) i(vfx) i(esx) v(vdd) v(vcm) v(xp) v(xdut.vwell) v(xdut.cs0) v(xdut.cs3) v(xdut.csr) v(xdut.vtail) v(xdut.vbl) v(xdut.satsense) v(xdut.rd) v(ib)
+save i(vxp) i(vfx) i(esx) v(vdd) v(vcm) v(xp) v(xdut.vwell) v(xdut.cs0) v(xdut.cs3) v(xdut.csr) v(xdut.vtail) v(xdut.vbl) v(xdut.satsense) v(xdut.rd) v(xdut.rpush) v(ib)
 set tnow = $temp
 op
 let vnow = v(vdd)
@@ -81,6 +87,9 @@ let rep_vsd    = (v(xdut.csr) - v(xdut.rd))*1e3
 let rep_tail   = (v(vdd) - v(xdut.csr))*1e3
 let sense_vsd  = (v(vdd) - v(xdut.satsense))*1e3
 let dac_vsd    = (v(vdd) - v(xdut.vbl))*1e3
+let push_vsd   = (v(vdd) - v(xdut.vtail))*1e3
+let sink_vds   = v(xdut.vtail)*1e3
+let mirror_vds = v(xdut.rpush)*1e3
 let well_fwd   = (v(xdut.cs3) - v(xdut.vwell))*1e3
 let others_min = load_vds
 if rep_vsd < others_min
@@ -92,14 +101,32 @@ end
 if dac_vsd < others_min
   let others_min = dac_vsd
 end
+if push_vsd < others_min
+  let others_min = push_vsd
+end
+if sink_vds < others_min
+  let others_min = sink_vds
+end
+if mirror_vds < others_min
+  let others_min = mirror_vds
+end
 let others_margin = others_min - ut4
+let clamp_fwd  = (v(vdd) - v(xdut.vwell))*1e3
+let vw0        = v(xdut.vwell)
+set vw0 = $&vw0
 echo "four_ut_mv = $&ut4"
 echo "pair_vsd_mv = $&pair_vsd"
 echo "tail_vsd_mv = $&tail_vsd"
 echo "load_vds_mv = $&load_vds"
 echo "replica_vsd_mv = $&rep_vsd"
 echo "replica_tail_vsd_mv = $&rep_tail"
+echo "dac_vsd_mv = $&dac_vsd"
+echo "sense_vsd_mv = $&sense_vsd"
+echo "push_vsd_mv = $&push_vsd"
+echo "sink_vds_mv = $&sink_vds"
+echo "mirror_vds_mv = $&mirror_vds"
 echo "others_margin_mv = $&others_margin"
+echo "clamp_forward_mv = $&clamp_fwd"
 echo "well_forward_mv = $&well_fwd"
 let ut      = 1.380649e-23*($tnow + 273.15)/1.602177e-19
 let ib_gm   = abs(@m.xref.xmn6.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -142,6 +169,63 @@ let pair_gm_ut = $gn*$utv/(9*$iunit)
 echo "ib_rs_over_ut = $&ref_n_lnk"
 echo "gn_ut_over_i = $&pair_gm_ut"
 set gnrs = $&gn_rs
+
+*---- Pair well bias swept +-150 mV about its own value -----------------------
+alter vfo acmag = 0
+alter vso acmag = 0
+alter vxp acmag = 0.5
+alter vxn acmag = 0.5
+alter rwf = 1m
+let vwlo = $vw0 - 0.15
+alter vwf dc = $&vwlo
+ac lin 1 1k 1k
+let gnwlo = real(i(vxp))/0.5
+set gnwlo = $&gnwlo
+let vwhi = $vw0 + 0.15
+alter vwf dc = $&vwhi
+ac lin 1 1k 1k
+let gnwhi = real(i(vxp))/0.5
+set gnwhi = $&gnwhi
+alter rwf = 1e12
+alter vwf dc = 0
+let well_lo = 100*($gnwlo/$gn - 1)
+let well_hi = 100*($gnwhi/$gn - 1)
+echo "gn_rs_well_fwd150_pct = $&well_lo"
+echo "gn_rs_well_rev150_pct = $&well_hi"
+
+*---- I_B swept +-40 %, R_S held ----------------------------------------------
+* iib adds to the current cgmref sinks from ib; the figures compare g_n with
+* the current MB carries, so g_n/I_B is what moves (R_S held)
+let ibsweep = 0.4*$ibgm
+alter iib dc = $&ibsweep
+ac lin 1 1k 1k
+let gnibhi = real(i(vxp))/0.5
+let ibhi = abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8_lvt[id])
+set gnibhi = $&gnibhi
+set ibhi = $&ibhi
+let ibsweep = -0.4*$ibgm
+alter iib dc = $&ibsweep
+ac lin 1 1k 1k
+let gniblo = real(i(vxp))/0.5
+let iblo = abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8_lvt[id])
+set gniblo = $&gniblo
+set iblo = $&iblo
+alter iib dc = 0
+ac lin 1 1k 1k
+let ibmid = abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8_lvt[id])
+set ibmid = $&ibmid
+let ib_hi_pct = 100*($ibhi/$ibmid - 1)
+let ib_lo_pct = 100*($iblo/$ibmid - 1)
+let gn_ib_hi = 100*(($gnibhi/$ibhi)/($gn/$ibmid) - 1)
+let gn_ib_lo = 100*(($gniblo/$iblo)/($gn/$ibmid) - 1)
+let gn_raw_hi = 100*($gnibhi/$gn - 1)
+let gn_raw_lo = 100*($gniblo/$gn - 1)
+echo "ib_sweep_hi_pct = $&ib_hi_pct"
+echo "ib_sweep_lo_pct = $&ib_lo_pct"
+echo "gn_over_ib_hi_pct = $&gn_ib_hi"
+echo "gn_over_ib_lo_pct = $&gn_ib_lo"
+echo "gn_rs_ib_hi_pct = $&gn_raw_hi"
+echo "gn_rs_ib_lo_pct = $&gn_raw_lo"
 
 *---- The same at 27 C, 0.6 V: drift of g_n R_S -------------------------------
 set temp = 27
