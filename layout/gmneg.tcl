@@ -19,16 +19,16 @@ set MT2        {210      2      28   pfet_01v8_lvt}
 set MT3        {420      2      56   pfet_01v8_lvt}
 set MRT        {52.5     2      7    pfet_01v8_lvt}
 set MWT        {52.5     2      7    pfet_01v8_lvt}
-set ML0a       {24.0     12     2    nfet_01v8_lvt}
-set ML0b       {24.0     12     2    nfet_01v8_lvt}
-set ML1a       {12.0     12     1    nfet_01v8_lvt}
-set ML1b       {12.0     12     1    nfet_01v8_lvt}
-set ML2a       {24.0     12     2    nfet_01v8_lvt}
-set ML2b       {24.0     12     2    nfet_01v8_lvt}
-set ML3a       {48.0     12     4    nfet_01v8_lvt}
-set ML3b       {48.0     12     4    nfet_01v8_lvt}
-set MRL        {12.0     12     1    nfet_01v8_lvt}
-set MN         {12.0     12     1    nfet_01v8_lvt}
+set ML0a       {12.0     6      2    nfet_01v8_lvt}
+set ML0b       {12.0     6      2    nfet_01v8_lvt}
+set ML1a       {6.0      6      1    nfet_01v8_lvt}
+set ML1b       {6.0      6      1    nfet_01v8_lvt}
+set ML2a       {12.0     6      2    nfet_01v8_lvt}
+set ML2b       {12.0     6      2    nfet_01v8_lvt}
+set ML3a       {24.0     6      4    nfet_01v8_lvt}
+set ML3b       {24.0     6      4    nfet_01v8_lvt}
+set MRL        {6.0      6      1    nfet_01v8_lvt}
+set MN         {6.0      6      1    nfet_01v8_lvt}
 set MS0t       {48       1      8    pfet_01v8_lvt}
 set MS1t       {24       1      4    pfet_01v8_lvt}
 set MS2t       {48       1      8    pfet_01v8_lvt}
@@ -85,7 +85,7 @@ set MI3tn      {0.5      0.35   1    nfet_01v8_lvt}
 set MKI        {4        1      1    nfet_01v8_lvt}
 set MKM        {16       1      4    nfet_01v8_lvt}
 set MKR        {0.42     1      1    nfet_01v8_lvt}
-set MKS        {1.71     12     1    nfet_01v8_lvt}
+set MKS        {0.86     6      1    nfet_01v8_lvt}
 set MKT        {1        1      1    nfet_01v8_lvt}
 set MKD        {30       2      4    pfet_01v8_lvt}
 # MIM capacitors  W (um)  L (um)
@@ -242,8 +242,8 @@ proc tails {} {
 
 # loads of the four cells with the replica load and the bias diode: a
 # diffusion a source switch, the halves of a pair side by side in it.
-# Dummies stand at the row ends only: a 12 um dummy finger costs more
-# area than the edge effect it removes from a 12 um finger.
+# Dummies stand at the row ends only: a 6 um dummy finger costs more
+# area than the edge effect it removes from a 6 um finger.
 proc loads {} {
     global dummies row_width
     lassign [finger $::ML0a] w l nf
