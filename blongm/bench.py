@@ -555,9 +555,13 @@ def bench_func():
     win = 250e-6
     v = float(os.environ.get("SIGNOFF_VDD", "nan"))
 
-    # the production trim with the tester's sources, then the logic holds the code
-    b = Bench("func", vdd_wave=f"pwl(0 0 10u {v})", emf_wave=f"sin(0 {EMF_THD} {F_TONE})")
+    # KLU stops this transient at 5 ns (timestep too small, at tt) once the logic's
+    # bridges are loaded, so the function bench keeps Sparse.
+    b = Bench("func", solver="sparse", vdd_wave=f"pwl(0 0 10u {v})",
+              emf_wave=f"sin(0 {EMF_THD} {F_TONE})")
     vvp = build_logic(b.dir)
+
+    # the production trim with the tester's sources, then the logic holds the code
     code = b.trim()
     writes = [(2e-6, ADDR_TRIM, code), (3e-6, ADDR_CTRL, 0)]
     writes += [((k + 1) * win, ADDR_CTRL, k + 1) for k in range(3)]
