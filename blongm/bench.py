@@ -7,6 +7,7 @@ and temperature move by alter and option temp, never by a re-parse, so one run i
 one die (review R9). Any failure exits non-zero. Around the amplifier: a
 differential EMF around vcm through 2 kOhm per side, 2 pF on each output, controls
 through 1 kOhm."""
+import fcntl
 import os
 import subprocess
 import sys
@@ -19,6 +20,8 @@ from .spice import Ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "netlist", "blongm.spice")
+# trim records, one a die, shared by the runs of a sign-off (blongm.trim)
+TRIM_RECORDS = os.path.join(ROOT, "build", "trim_records")
 DUT = "xdut vdd 0 inp inn outp outn vcm g0 g1 g2 t0 t1 t2 t3 blongm"
 
 SETTINGS = {0: (0, 0, 0), 6: (1, 0, 0), 12: (1, 1, 0), 18: (1, 1, 1)}   # g0 g1 g2
@@ -238,16 +241,43 @@ class Bench:
             gain = self.gain_1k()
             seen.append((code, gain))
             return gain
-        try:
-            code, err, table = trim.run(measure_code)
-        finally:
-            print("# trim sweep (code: gain at 1 kHz, 18 dB): " +
-                  ", ".join(f"{c}: {g:.4f}" for c, g in seen), flush=True)
+
+        # one sweep a die: the first run of a die sweeps and keeps the record while
+        # the others of the same die wait on its lock, then read it
+        os.makedirs(TRIM_RECORDS, exist_ok=True)
+        path = os.path.join(TRIM_RECORDS, trim.record_name(self._die_text()))
+        with open(path + ".lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if os.path.exists(path):
+                table = trim.read_record(path)
+                code, err = trim.pick(table)
+                again = measure_code(code)
+                trim.check_repeat(table[code], again)
+                print(f"# trim sweep read from {path}; code {code} measured again here: "
+                      f"{again:.4f}", flush=True)
+                seen = sorted(table.items())
+            else:
+                try:
+                    code, err, table = trim.run(measure_code)
+                finally:
+                    print("# trim sweep (code: gain at 1 kHz, 18 dB): " +
+                          ", ".join(f"{c}: {g:.4f}" for c, g in seen), flush=True)
+                trim.write_record(path, table)
         self.code = code
         self.table = table
         self.controls(18, code)
         self.out("trim_code", code)
         return code
+
+    def _die_text(self):
+        """All that defines this run's die, its run point taken out (blongm.trim)."""
+        deck = open(self.deck).read().replace(f"vdd vdd 0 dc {self.vdd} ", "vdd vdd 0 dc RUN ")
+        # the included files' contents count, not the run folder they sit in
+        for path, label in ((self.header, "HEADER"), (self.cells_path, "CELLS"),
+                            (self.top, "TOP")):
+            deck = deck.replace(path, label)
+        return trim.die_text(open(self.header).read(), open(self.cells_path).read(),
+                             open(self.top).read(), deck)
 
     def out(self, name, value):
         value = float(value)

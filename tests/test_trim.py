@@ -100,3 +100,63 @@ def test_run_rejects_a_die_that_changed():
         return gains[code] * (1.01 if state["n"] > 16 else 1.0)
     with pytest.raises(trim.TrimError):
         trim.run(measure)
+
+
+# ---- Trim records --------------------------------------------------------------
+HEADER = """* tt temp=27.0 vdd=0.6
+.param MC_MM_SWITCH=1
+.include models.spice
+.option seed=3 noopiter
+.temp 27.0
+.param vdd=0.6
+"""
+
+
+def test_record_name_drops_only_the_run_point():
+    other_point = HEADER.replace("temp=27.0 vdd=0.6", "temp=70.0 vdd=0.55") \
+        .replace(".temp 27.0", ".temp 70.0").replace(".param vdd=0.6", ".param vdd=0.55")
+    same = trim.record_name(trim.die_text(HEADER, "cells", "deck"))
+    assert same == trim.record_name(trim.die_text(other_point, "cells", "deck"))
+    # another seed, switch, netlist or deck is another die
+    for header, parts in ((HEADER.replace("seed=3", "seed=4"), ("cells", "deck")),
+                          (HEADER.replace("SWITCH=1", "SWITCH=0"), ("cells", "deck")),
+                          (HEADER, ("cells2", "deck")), (HEADER, ("cells", "deck2"))):
+        assert trim.record_name(trim.die_text(header, *parts)) != same
+    assert trim.record_name("x").startswith("trim_") and trim.record_name("x").endswith(".json")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_round_trip(tmp_path, order):
+    path = tmp_path / "r.json"
+    trim.write_record(path, dict(table(9, order=order)))
+    back = trim.read_record(path)
+    assert back == pytest.approx(dict(table(9, order=order)))
+    assert trim.pick(back)[0] == 9
+
+
+@pytest.mark.parametrize("text", [None, "", "{", '{"tab": {}}', '{"table": [1, 2]}',
+                                  '{"table": {"0": 8.0}}', '{"table": {"x": 8.0}}'])
+def test_missing_or_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "r.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(trim.TrimError):
+        trim.read_record(path)
+
+
+def test_record_with_a_bad_gain_fails(tmp_path):
+    t = dict(table(9))
+    t[4] = -1.0
+    with pytest.raises(trim.TrimError):
+        trim.write_record(tmp_path / "r.json", t)
+    (tmp_path / "r.json").write_text('{"table": {%s}}' % ", ".join(
+        f'"{c}": {g}' for c, g in t.items()))
+    with pytest.raises(trim.TrimError):
+        trim.read_record(tmp_path / "r.json")
+
+
+def test_record_at_an_end_code_is_out_of_range(tmp_path):
+    path = tmp_path / "r.json"
+    trim.write_record(path, dict(table(15)))
+    with pytest.raises(trim.TrimOutOfRange):
+        trim.read_record(path)
