@@ -13,22 +13,22 @@ set M2a        {140      1      20   pfet_01v8_lvt}
 set M2b        {140      1      20   pfet_01v8_lvt}
 set M3a        {280      1      40   pfet_01v8_lvt}
 set M3b        {280      1      40   pfet_01v8_lvt}
-set MT0        {210      2      28   pfet_01v8_lvt}
-set MT1        {105      2      14   pfet_01v8_lvt}
-set MT2        {210      2      28   pfet_01v8_lvt}
-set MT3        {420      2      56   pfet_01v8_lvt}
-set MRT        {52.5     2      7    pfet_01v8_lvt}
-set MWT        {52.5     2      7    pfet_01v8_lvt}
-set ML0a       {12.0     6      2    nfet_01v8_lvt}
-set ML0b       {12.0     6      2    nfet_01v8_lvt}
-set ML1a       {6.0      6      1    nfet_01v8_lvt}
-set ML1b       {6.0      6      1    nfet_01v8_lvt}
-set ML2a       {12.0     6      2    nfet_01v8_lvt}
-set ML2b       {12.0     6      2    nfet_01v8_lvt}
-set ML3a       {24.0     6      4    nfet_01v8_lvt}
-set ML3b       {24.0     6      4    nfet_01v8_lvt}
-set MRL        {6.0      6      1    nfet_01v8_lvt}
-set MN         {6.0      6      1    nfet_01v8_lvt}
+set MT0        {120      2      16   pfet_01v8_lvt}
+set MT1        {60       2      8    pfet_01v8_lvt}
+set MT2        {120      2      16   pfet_01v8_lvt}
+set MT3        {240      2      32   pfet_01v8_lvt}
+set MRT        {30       2      4    pfet_01v8_lvt}
+set MWT        {30       2      4    pfet_01v8_lvt}
+set ML0a       {6.0      12     2    nfet_01v8_lvt}
+set ML0b       {6.0      12     2    nfet_01v8_lvt}
+set ML1a       {3.0      12     1    nfet_01v8_lvt}
+set ML1b       {3.0      12     1    nfet_01v8_lvt}
+set ML2a       {6.0      12     2    nfet_01v8_lvt}
+set ML2b       {6.0      12     2    nfet_01v8_lvt}
+set ML3a       {12.0     12     4    nfet_01v8_lvt}
+set ML3b       {12.0     12     4    nfet_01v8_lvt}
+set MRL        {3.0      12     1    nfet_01v8_lvt}
+set MN         {3.0      12     1    nfet_01v8_lvt}
 set MS0t       {48       1      8    pfet_01v8_lvt}
 set MS1t       {24       1      4    pfet_01v8_lvt}
 set MS2t       {48       1      8    pfet_01v8_lvt}
@@ -50,7 +50,7 @@ set MWD        {20       4      10   nfet_01v8_lvt}
 set MWS        {42       4      21   nfet_01v8_lvt}
 set MWM        {48       2      3    pfet_01v8_lvt}
 set MWC        {134.4    1      80   pfet_01v8_lvt}
-set MB         {117      8      117  pfet_01v8_lvt}
+set MB         {112      8      112  pfet_01v8_lvt}
 set MD         {42       8      42   pfet_01v8_lvt}
 set MD0        {1        8      1    pfet_01v8_lvt}
 set MD1        {2        8      2    pfet_01v8_lvt}
@@ -83,11 +83,11 @@ set MD3u       {0.42     0.5    1    pfet_01v8}
 set MI3tp      {1        0.35   1    pfet_01v8_lvt}
 set MI3tn      {0.5      0.35   1    nfet_01v8_lvt}
 set MKI        {4        1      1    nfet_01v8_lvt}
-set MKM        {16       1      4    nfet_01v8_lvt}
+set MKM        {4        1      1    nfet_01v8_lvt}
 set MKR        {0.42     1      1    nfet_01v8_lvt}
-set MKS        {0.86     6      1    nfet_01v8_lvt}
+set MKS        {0.42     12     1    nfet_01v8_lvt}
 set MKT        {1        1      1    nfet_01v8_lvt}
-set MKD        {30       2      4    pfet_01v8_lvt}
+set MKD        {15       2      2    pfet_01v8_lvt}
 # MIM capacitors  W (um)  L (um)
 set CKICK      {7.0      7.0}
 set CTAILKICK  {7.0      7.0}
@@ -209,7 +209,7 @@ proc row_span {l counts dummies {edge 0.65}} {
 
 # tails of the four cells and the replica and well-loop copies: each tail
 # a diffusion of its own on its source switch, in rows that mirror as ABBA
-# so that every tail centres on the array; their n-well is vwell
+# so that every tail centres on the array
 proc tails {} {
     global dummies row_width
     set table {T0 {MT0 cs0 ts0} T1 {MT1 cs1 ts1} T2 {MT2 cs2 ts2} T3 {MT3 cs3 ts3}
@@ -236,14 +236,14 @@ proc tails {} {
             set piece [list $source $source [lrepeat [dict get $mine $u] [list $drain vtail b]]]
             lappend instances [group XT$r.$u [model MT0] $w $l $piece $dummies]
         }
-        plan vwell tail$r outer p $instances {cs0 cs1 cs2 cs3 csr satsense ts0 ts1 ts2 ts3 tsr tsw}
+        plan vdd tail$r outer p $instances {cs0 cs1 cs2 cs3 csr satsense ts0 ts1 ts2 ts3 tsr tsw}
     }
 }
 
 # loads of the four cells with the replica load and the bias diode: a
 # diffusion a source switch, the halves of a pair side by side in it.
-# Dummies stand at the row ends only: a 6 um dummy finger costs more
-# area than the edge effect it removes from a 6 um finger.
+# Dummies stand at the row ends only: a 12 um dummy finger costs more
+# area than the edge effect it removes from a 12 um finger.
 proc loads {} {
     global dummies row_width
     lassign [finger $::ML0a] w l nf
@@ -323,7 +323,8 @@ proc replica {} {
         [alone MRP rpush rpush vdd $dummies] [alone MWM vwell rpush vdd $dummies]]
 }
 
-# n-well loop: sense mirror and clamp (its tail copy sits with the tails)
+# n-well loop: sense mirror and clamp (its tail copy sits with the tails; the
+# clamp in the vdd n-well, so that no junction of its own is forward biased)
 proc well_loop {} {
     global dummies row_width
     lassign [finger [size MWD]] w l nf
@@ -354,7 +355,7 @@ proc well_loop {} {
         lassign [fingers vss $list $start $dummies] c g s
         plan nmos sense$r outer n [list [list XW$r [model MWD] $w $l $c $g $s]]
     }
-    plan vwell clamp outer p [list [alone MWC vwell vwell vdd]]
+    plan vdd clamp outer p [list [alone MWC vwell vwell vdd]]
 }
 
 # DAC: mirror units in one array; the LSB shares its drain with a unit of
@@ -611,8 +612,8 @@ kick
 # deep n-well: {p BULK 1}.
 set order {
     nmos  {p vss   0}  {trim_n gain_n kick_c kick_n sense* mirror switch_n load*}
-    vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica clamp tail*}
-    vdd   {n vdd   0}  {switch_p push kick_p dac* gain_p trim_p}
+    vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica}
+    vdd   {n vdd   0}  {clamp tail* switch_p push kick_p dac* gain_p trim_p}
 }
 foreach entry $plan { dict set strips [lindex $entry 1] $entry }
 if {[dict size $strips] != [llength $plan]} { error "strip keys repeat" }
