@@ -317,3 +317,112 @@ come from schematic simulations (ngspice, SKY130 models) of the bench named.
    ("requires an explicit cast") and a constant part-select of a register in always_ff
    ("sorry: constant selects in always_*"). Fix: an if/else, and TARGET held as two
    registers.
+
+## 12 Crossings of process and passives (five corners)
+
+Figures come from the schematic block benches of benches/blocks/*.toml at the five corners
+of the lock, and from single points of the whole-amplifier benches of signoff/blongm.toml
+with the OTA and the transconductor extracted, as each item says.
+
+1. **g_n·R_S drifted -14.1% at (ss, 0 C, 0.55 V) with low passives** (gmneg_rs; budget
+   +-4%), and the whole amplifier's gain error after trim read -5.34% there (ac, extracted).
+   Cause: two headrooms at once. The DAC PMOS had 71 mV of V_SD, because vbl is the V_GS of
+   the 3/12 load-unit diode MN, near threshold at ss and 0 C, so the unit current fell 8%
+   against I_B; and the tails (W/L 15 on vdd) left the replica's sink MRL 35 mV of vtail at
+   27 C and less at 0 C. Three attempts, none kept:
+   - *Loads at 12/12* (four times the W/L of 3/12): the DAC's V_SD recovered, but the four
+     times larger gate capacitance on vbl left the start-up unsettled after 150 us.
+   - *Loads at 6/6 with the tails in the pair's n-well* (loads, MRL, MN and MKS at 6/6, the
+     area of 3/12; tails, MRT and MWT at 1.75 times the W/L in the n-well vwell, so forward
+     bias at ss lifts vtail and reverse bias at (ff, 70 C) lowers it; MB 117 units; MWC
+     134.4 um). Block bench: drift -4.08 to +1.69% at every corner; whole amplifier at five
+     corners (extracted): gain error after trim -1.65 to +0.86% at all 45 points, fbb_max
+     283.1 mV. It was merged and then taken back out, because rows met before failed at tt:
+     start-up 58.0 us (37.4 us before; 101.2 us at ss_cold) and the stab row's replica loop
+     -59.5 deg (L(0) = 0.087). Cause: with the tails' bulk on vwell, the well loop's sense
+     copy MWT and the replica tail MRT both answer to vwell and to vtail, so the replica
+     loop and the well loop set one current with two gates, and only the tails' drain
+     voltage tells them apart; the replica loop's gain at DC falls to 0.087 and vtail
+     settles at the pace of the well loop.
+   - *Loads at 6/6, MB 117 and MWC 134.4 with the tails back on vdd at W/L 15* (gmneg_rs at
+     five corners, schematic): drift -15.0% at (ss_cold_rlow, 0 C, 0.55 V) and -6.6% at
+     (ff_hot_rhigh, 70 C, 0.55 V). The tails' headroom alone sets the slow end, and wider
+     tails on vdd (W 60) put the push MRQ in triode at (ff, 70 C) and shrank the trim step
+     to 1.77%.
+   Open: the tails need a well of their own that the replica loop drives, or the replica
+   loop and the well loop must sense different quantities (item 5). Row gain_err_18db stays
+   in signoff/pending with its figure.
+2. **The well clamp's own junction reached 302.4 mV at ss_cold_rlow** (fbb, extracted; 300
+   mV limit, 285 mV aimed at). Fix: MWC from 16.8 to 134.4 um wide (80 fingers): the block
+   bench gives 248.5 mV at (ss_cold_rlow, 0 C, 0.55 V) (67.2 um gave 264.0 mV), and the
+   whole amplifier's largest forward bias there is 283.1 mV, on the OTA's header (fbb,
+   extracted, 0 dB code 15). Cost: the clamp holds vwell where the pair wanted more forward
+   bias at that one point, so g_n·R_S drifts -20.3% there (-14.1% before); the gain row
+   fails there either way (item 1). Start-up: tt 27.5 us, ss_cold 90.2 us (startup,
+   extracted; 37.8 and 75.8 us before), the OTA's vh the slowest node.
+3. **Nominal g_n at tt moved about 4% above codes 7 and 8** with the loads of item 1's
+   second attempt, once the unit current no longer sagged; MB from 112 to 117 units put it
+   back (11.12 and 11.34 uS at codes 7 and 8). Taken out with that attempt.
+4. **Trim sweeps took two thirds of the ac bench's time.** Each of the nine points of a
+   corner, and both temperatures of a mismatch sample, swept the sixteen codes of the same
+   die at 27 C and 0.6 V. Fix: the first run of a die keeps its sweep in build/trim_records
+   (named by the content of its header without the run point, its netlists and its deck);
+   the others wait on its lock, read it, and measure the held code again in their own
+   image, which must match within 1e-4 (review R9). Three ac points at tt: identical
+   figures, CPU time 4 min 43 s to 2 min 9 s.
+5. **g_n·R_S is not held by construction** (gmneg_rs sweeps; target +-2%). With the pair's
+   n-well moved 150 mV from its own value, g_n·R_S moves -5.1 to +3.5%, and -43 to -51% at
+   (ss, 0 C, 0.55 V) with 150 mV more reverse bias, where the pair no longer fits in the
+   supply. With I_B moved +-40% and R_S held, g_n/I_B moves -5.3 to +3.9%, because the pair is
+   in moderate inversion. Part of the +-4% tracking over the corners comes from errors that
+   cancel: MRM in triode at ss (70 mV) raises the replica's current, and MRQ's triode error
+   at (ff, 70 C) offsets the pair's lost g_n. The reference's gm device on the pair's well
+   (option a) was not simulated: even with n cancelled, the inversion-level term of g_n/I_B
+   alone exceeds +-2%, and the gm·R_S of a constant-gm core itself moves between ln 4 and 1
+   with inversion level. The loop that sets a replica pair's g_m against a res_high_po unit
+   (option b) is the route that remains. Not built. Open.
+6. **The OTA's forward bias reached 298.5 mV at ss_cold_rlow** (header MH; vbn 297.6 mV;
+   fbb steps at 12 dB code 15, extracted; target 285 mV). Cause: the diode-set bulk biases
+   rise 26 to 30 mV for each factor e of I_B, and I_B is 1.36 times that of ss_cold there.
+   Fix: MCN 80/1 to 160/1 and MCP 60/0.5 to 100/0.5: 283.1 and 279.4 mV. The lower bias at
+   ss_cold cost 2.4% of gm, which the header target restores (MNS 5.7/2 to 6/2). No current
+   inside the OTA is independent of R, and a resistor beside each diode would give the
+   p-well a time constant of tens of us.
+7. **Start-up at ss_cold_rlow 112 us, and 76 us at ss_cold after item 6** (startup, extracted).
+   The header and footer both sit in deep triode at the slow corners (4 to 5 mV each), so
+   the header loop (L(0) about 2) and the CMFB have little gain, and at ss_cold_rlow the
+   header saturates (vh ends at 46 mV). vh follows vcm with a gain of about 7, so any slow
+   tail of vcm or of xp against vcm shows on vh. The transconductor holds the sequence: its
+   vtail stays at 0.53 V until about 25 us and settles at 45 to 57 us, while its loads pull
+   xp/xn 12 to 15 mV below vcm, which drives the output common mode to 0.47 to 0.49 V and
+   saturates the CMFB. Attempts at ss_cold: header L 0.35 um and W 420 um (69.4 us), CMFB
+   capacitors 10 by 10 um (77.5 us), vcm's replica four times wider (76.0 us), smaller CMFB
+   input pairs (65 us on the block bench, output common-mode error 11 mV), PMOS 2500 um (65
+   us on the block bench). Item 1's second attempt brought ss_cold_rlow to 86.8 us but tt to
+   58.0 us, and was taken out. Open: vtail must come down before vbl comes up, so that xp/xn
+   never dip below vcm.
+8. **sigma(I_B) was 3.32% at tt** (cgmref_op, 300 samples; 1.3% budgeted). Cause: three
+   current ratios in weak inversion (MP1 to MPK, MN3 to MN4, MN3 to MN6); R_S itself
+   contributes about 0.1% (the 1.77% of section 4 item 7 was the mirror error read through
+   the printed R_S). Fix: the core at twice the width and twice the current (MP1 and MP0 as
+   two instances each, MPK1 to MPK8, MN3 and MN4 80/4, MNX 400/4, CK 5.2 pF, R_S halved)
+   with the outputs mirrored 1:2: 2.51%, densities and node time constants unchanged.
+   Dropped: more area at the same current (settling 27 to 30 us, MN4 under 4 U_T at
+   ff_hot_rhigh, I_B moving 15.7 to 18.8% over supply there in two variants), and MN6 at
+   80/8 (its threshold differs from MN5's at 40/4, so it mirrored 151 against 129 nA).
+9. **The untrimmed gain spreads with sigma 2.05% at tt** (make mismatch, 50 samples,
+   extracted), while the 4-bit trim takes errors from about -3.7% to +4.1%. Cause: the
+   transconductor's replica mirror (MRD, MRM, MRP, MRQ in weak inversion) gives 1.54% of
+   gain alone (doc/mismatch.md). A fifth trim bit at the same step would reach about +-8.5%.
+10. **The replica mirror's mismatch (item 9) was not reduced.** Attempts on item 1's second
+    transconductor (block benches, schematic): MRD, MRM, MRP and MRQ at 16 times the area
+    made the replica loop unstable (-43 deg); at 4 times it held 22 deg, and 55 deg needed a
+    2.5 pF MIM capacitor on vtail, which moved the start-up at ss_cold_rlow from 86.8 to
+    111.2 us and the trim LSB at ff to 1.796 and 1.791% (limit 1.8%); the layout generator
+    also draws no MIM side above 30 um. Not adopted; row gain_err_18db_mismatch stays in
+    signoff/pending with its figure.
+11. **KLU stopped the function bench's transient at 5 ns** ("timestep too small", tt) once
+    the calibration logic's bridges were loaded, while it solves every other bench's
+    analyses to the same figures as Sparse (ac tt identical to six digits) in about 60% of
+    the time. Fix: the function bench and the noise benches (KLU breaks .noise) keep
+    Sparse; func at tt: -0.37%.
