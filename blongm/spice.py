@@ -33,6 +33,10 @@ _FATAL = ("error", "singular matrix", "timestep too small", "no convergence",
           "could not find", "unknown", "aborted")
 
 
+# Commands that make a new plot.
+ANALYSES = ("op", "ac", "dc", "tran", "noise", "tf", "pz", "sens", "disto")
+
+
 class SpiceError(MeasurementError):
     """ngspice reported an error, or the library could not be used."""
 
@@ -84,7 +88,14 @@ class Ngspice:
         return 0
 
     def cmd(self, command, check=True):
-        """Run one ngspice command; raise SpiceError on an error message."""
+        """Run one ngspice command; raise SpiceError on an error message.
+
+        An analysis first destroys the plots of the analyses before it: vec() hands
+        out copies, and the 64 transients of a pm or fbb run otherwise stay in the
+        image (4 GB at ff_hot, which the kernel killed with seven runs beside it)."""
+        words = command.split(None, 1)
+        if words and words[0].lower() in ANALYSES:
+            self.cmd("destroy all")
         start = len(self.lines)
         if self._log is not None:
             self._log.write(f"> {command}\n")

@@ -136,3 +136,19 @@ def test_double_injection_on_known_circuit(spice, rx):
     assert np.allclose(loop, expect, rtol=1e-3)
     r = margin.phase_margin(f, loop)
     assert r["rhp_poles"] == (1 if rx < 0 else 0)
+
+
+def test_an_analysis_frees_the_plots_before_it(spice):
+    """Each analysis destroys the earlier plots, and vectors read before stay whole."""
+    with tempfile.TemporaryDirectory() as d:
+        path = os.path.join(d, "tian.sp")
+        with open(path, "w") as fh:
+            fh.write(TIAN_DECK.replace("{rx}", "50e3"))
+        spice.load(path)
+        spice.cmd("ac dec 20 1k 10g")
+        first = spice.vec("v(o)")
+        spice.cmd("op")
+        spice.cmd("ac dec 20 1k 10g")
+        plots = [p for p in spice.plots() if p != "const"]
+        assert len(plots) == 1 and plots[0].startswith("ac")
+        assert len(first) == len(spice.vec("v(o)")) > 100
