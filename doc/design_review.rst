@@ -5,7 +5,8 @@ Design review table
 -------
 
 The table lists each finding of the design review of the plan (R1 to R12), of the review of
-its revision 2 (R13 to R17) and of the second review (cases 1 and 2). Each row gives the
+its revision 2 (R13 to R17), of the second review (cases 1 and 2) and of the third review,
+of the corner-closed design at the crossings of process and passives (R18 to R24). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its result. Severity is *high* where a binding row fails without the fix, *medium* where
 a budget is exceeded but the row can still hold, and *low* where a method or a record is at
@@ -14,12 +15,19 @@ fault.
 All figures are from schematic simulations (ngspice, SKY130 models) unless marked
 *extracted*. The runs named are:
 
-- **signoff**: ``signoff run signoff/blongm.toml`` (whole amplifier; each bench's figures in
-  build/signoff/blongm/spec/BENCH/CORNER/command.log);
+- **signoff**: ``signoff run signoff/blongm.toml`` (whole amplifier at the five corners of
+  the lock: tt, ss_cold, ff_hot, ss_cold_rlow = ss, 0.55 V, 0 C with low R and C, and
+  ff_hot_rhigh = ff, 0.55 V, 70 C with high R and C; each bench's figures in
+  build/signoff/blongm/spec/BENCH/CORNER/command.log). Figures given as five values are in
+  the order tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh and come from the run of
+  this revision (clean clone, 27 min 56 s for the configuration); those given as three
+  values come from the three-corner run of the revision before;
 - **ota**, **gmneg**: ``signoff run signoff/ota.toml`` and ``signoff run signoff/gmneg.toml``
   (drawn blocks, extracted);
-- **blocks**: ``make blocks`` (block benches of ``benches/blocks/*.toml`` at tt, ss_cold,
-  ff_hot and ff_hot_low = ff, 0.55 V, 70 C), output in build/blocks.txt;
+- **blocks**: ``make blocks`` (block benches of ``benches/blocks/*.toml``; the five
+  corners of the lock, and ff_hot_low = ff, 0.55 V, 70 C in the revision before), output in
+  build/blocks.txt;
+- **mismatch**: ``make mismatch`` and ``make mismatch-split`` (doc/mismatch.md, runs A to G);
 - **crossings**: ``make crossings`` (doc/crossings.md);
 - **model grid**: ``make model-grid`` (doc/model.md);
 - **pytest**: ``make test``.
@@ -44,7 +52,7 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - Common modes follow vcm, a replica trip point; the OTA's current is set by a header from a replica loop and its common mode by a footer, with fixed bulk biases; the transconductor's n-well is driven by its own loop
      - blocks: ota_op, ota_ac, gmneg_rs; signoff: fbb_max, loops, gain_err_18db
-     - fbb_max 260.5 / 290.1 / 221.2 mV (tt / ss_cold / ff_hot); loops >= 51.8 deg; gain_err_18db -2.98 to +1.22% at every point (extracted core). Closed
+     - Three corners: fbb_max 260.5 / 290.1 / 221.2 mV; loops >= 51.8 deg; gain_err_18db -2.98 to +1.22%. Reopened by R22. Five corners (extracted core): fbb_max 240.6 / 275.0 / 198.5 / 283.1 / 187.5 mV; loops 57.2 / 76.8 / 53.1 / 90.2 / 61.0 deg; gain_err_18db -2.93 to +1.20% at 44 of 45 points, -5.48% at ss_cold_rlow, 0 C, 0.55 V (R19). Open
    * - R2
      - S >= 9/A0 = 0.51 at A0 = 25 dB, so the error budget sums to 3.3 to 3.5%
      - high
@@ -56,7 +64,7 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - LSB and nominal code set by R15; a least error at code 0 or 15 is an error
      - pytest: test_trim.py; signoff: ac prints trim_code and the untrimmed error
-     - Tests pass; trimmed codes 7 / 8 / 8; untrimmed error -2.98 to +1.22%. Closed
+     - Tests pass; trimmed codes 7 / 8 / 8 / 9 / 7; untrimmed error at the trim point +0.33 / +0.06 / -0.08 / -0.61 / +0.50% against a reach of about -3.7 to +4.1% (doc/mismatch.md, run D). Reopened by R22 and R23: under mismatch 3 of 8 samples end out of range (R23). Open
    * - R4
      - gm2 <= 0.3 gm1 in the transconductor's loads needs 0.25 V of V_DSsat at 0.6 V
      - medium
@@ -86,13 +94,13 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - Nyquist-aware margin, kicked transients at every other code
      - pytest: test_margin.py; signoff: pm, latch
-     - pm 70.3 / 64.1 / 80.9 deg, no latched code (extracted core). Closed
+     - Three corners: pm 70.3 / 64.1 / 80.9 deg, no latched code. Five corners (extracted core): 71.1 / 64.3 / (the run at ff_hot was killed for memory; fixed by freeing each analysis's plots) / 62.6 / 84.2 deg, no latched code. Closed at the four corners that ran
    * - R9
      - A trim sweep could see a different die at each code
      - high
      - One ngspice image a sample; the first code is repeated and checked
      - pytest; signoff: gain_err_18db_mismatch
-     - No repeated code moved. Row gain_err_18db_mismatch: 16 of 16 samples within -0.83 to +0.50% on the schematic; sample 7 out of trim range with the drawn core. Open
+     - No repeated code moved. A run that reads another run's trim record of the same die measures the held code again and must find the same gain within 1e-4 (doc/failures.md section 12 item 4); none differed. Row gain_err_18db_mismatch: 3 of 8 samples out of trim range (R23). Open
    * - R10
      - The model's temperature sweep had no temperature in it
      - medium
@@ -112,7 +120,7 @@ Table 1 holds the findings, their fixes and their results.
      - low
      - Areas as budgeted; C_F now 0.25 pF because the OTA's C_gd and drawn wiring lie across it
      - signoff: bw_18db; crossings: cfb_ac
-     - bw_18db 125.6 / 104.5 / 122.2 kHz (extracted core). Closed
+     - Three corners: bw_18db 125.6 / 104.5 / 122.2 kHz. Reopened by R22. Five corners (extracted core): 127.0 / 105.6 / 123.9 / 137.7 / 84.3 kHz; ff_hot_rhigh is R20, the next issue's work. Open
    * - R13
      - S cannot reach 0.3 at gm = 40 uS because g_o grows with width
      - high
@@ -124,25 +132,25 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - Tails may enter triode; the pair's n-well is driven by a loop from 0.3 V forward to reverse; 0.8 nA a square
      - blocks: gmneg_rs at every corner and (ff, 70 C, 0.55 V); signoff: review_vx_cm
-     - Pair V_SD 228 / 275 / 106 / 94.5 mV (tt / ss_cold / ff_hot / ff_hot_low); well bias -10 / +278 / -160 / -112 mV; review_vx_cm within 2.6 mV. Window closed; the pair is below 4 U_T only at ff_hot_low
+     - Three corners and ff_hot_low: pair V_SD 228 / 275 / 106 / 94.5 mV; well bias -10 / +278 / -160 / -112 mV. Reopened by R22. Five corners: review_vx_cm 0.78 / 2.78 / -2.17 / 1.46 / -1.00 mV (limit +-10). At ss_cold_rlow, 0 C, 0.55 V the tails keep 31 mV of V_SD and the well stands at its clamp (gmneg_rs, schematic), so g_n R_S drifts -14.1% there and the window does not span that point (R19). Open
    * - R15
      - The 4-bit trim cannot reach +-3 sigma of the allowed mismatch
      - high
      - Reference core >= 150 um2 a device; nominal g_n between codes 7 and 8; LSB 1.8 to 2.0%
      - blocks: cgmref_op (300 samples), gmneg_gn; gmneg: gmneg_lsb; signoff: gain_err_18db_mismatch
-     - sigma(I_B) 3.24% (1.3% budgeted); LSB 1.90 / 1.61 / 1.92% (extracted; ss_cold missed); g_n 11.17 and 11.39 uS at codes 7 and 8 (11.25 target); eps at code 8 within +-5% at the corners, +5.5 to +8.1% at three crossings; one mismatch sample of 8 out of range with the drawn core. Open
+     - sigma(I_B) 2.51% after the reference's change (3.32% before; 1.3% budgeted); LSB 1.900 / 1.619 / 1.903 / 1.619 / 1.894% (gmneg, extracted; ss_cold and ss_cold_rlow missed); g_n 11.17 and 11.39 uS at codes 7 and 8 (11.25 target); 3 of 8 mismatch samples out of range (R23). Open
    * - R16
      - A 15 kHz CMFB crossover cannot give start-up within 50 us
      - high
      - CMFB on a footer with Miller capacitors; start-up aids in the transconductor; cells switched at their sources
      - signoff: startup, loops
-     - startup 37.4 / 68.4 / 43.9 us (extracted core; 44.4 us at ss_cold on the schematic); CMFB crosses over at 13 to 23 kHz at ss_cold with 73 to 98 deg. Open at ss_cold
+     - Three corners: 37.4 / 68.4 / 43.9 us. Five corners (extracted core): 32.1 / 77.4 / 44.2 / 112.6 / 27.6 us, the OTA's vh the slowest node at ss_cold; attempts in doc/failures.md section 12 item 7. Open at ss_cold and ss_cold_rlow
    * - R17
      - Holding I_B and g_n/I_B flat over temperature leaves eps -9.9 to +12.5%
      - high
      - Budget g_n R_S (+-4%) and I_B's supply sensitivity (+-2%)
      - blocks: gmneg_rs, cgmref_op at every corner and point
-     - I_B over 0.55 to 0.65 V within +-1.01%; g_n R_S drift -3.8 / +1.8% at tt, -5.9% at ss_cold, -6.5% at (ff, 70 C, 0.55 V). Open at two points
+     - I_B over 0.55 to 0.65 V within +-1.01% (cgmref_op, five corners, 1.00% at ss_cold_rlow); g_n R_S drift -3.8 / +1.8% at tt, -5.9% at ss_cold, -6.5% at (ff, 70 C, 0.55 V), and -14.1% at ss_cold_rlow, 0 C, 0.55 V (R19). Open at three points
    * - Case 1
      - The transconductor's bulk loop has about a third of the range it needs (pair current spread about 470 times)
      - high
@@ -155,6 +163,48 @@ Table 1 holds the findings, their fixes and their results.
      - Three-branch core, R_S in the K device's source, gm device at the pair's density
      - review: case2_textbook; signoff: review_n_cancel
      - 1.341 / 1.327 / 1.363 against 1.317 to 1.455. Closed
+   * - R18
+     - THD fails with fast transistors at the low supply: -39.1 dB (ff, 70 C, 0.55 V, low R and C) and -36.8 dB with high R and C; the PMOS keeps 64 mV of V_SD at the output crest
+     - high
+     - None in this revision: crest headroom (the PMOS's well toward zero bias at the fast end, a higher density, or the output common mode centred) is the next issue's work
+     - signoff: thd_18db at the five corners
+     - -59.8 / -65.0 / -44.8 / -68.2 / -37.7 dB (extracted core); missed at ff_hot_rhigh, in signoff/pending. Open (next issue)
+   * - R19
+     - Gain error after trim fails with slow transistors and low passives: -5.34% at ss, 0 C, 0.55 V, low R and C (code 9); g_n R_S drifts -14.1% there, past the +-4% budget
+     - high
+     - Three attempts (doc/failures.md section 12 item 1): loads at 12/12 (start-up unsettled after 150 us); loads at 6/6 with the tails in the pair's n-well (-1.65% there, all 45 points met, but start-up at tt 58.0 us and the replica loop -59.5 deg, so taken out); loads at 6/6 with the tails on vdd (g_n R_S -15.0% there). Route (a), the reference's gm device on the pair's well, was not simulated, and route (b), a replica pair's g_m set against a res_high_po unit, was not built (item 5: with the pair's well moved 150 mV, or I_B moved 40%, g_n R_S or g_n/I_B moves by -5.3 to +3.9% on the present design, beyond the +-2% asked)
+     - signoff: gain_err_18db, function, model_sweep at ss_cold_rlow; blocks: gmneg_rs with its well-bias and I_B sweeps
+     - gain_err_18db -5.48% at ss_cold_rlow, 0 C, 0.55 V; function -5.48%; model_sweep -5.03% (extracted core); in signoff/pending. Open
+   * - R20
+     - The band edge falls to 83 to 87 kHz with fast transistors and high passives: C_F is 14% of the capacitance across R_F there
+     - high
+     - None in this revision: the capacitance budget across R_F at ff_hot_rhigh is the next issue's work
+     - signoff: bw_18db at ff_hot_rhigh
+     - 84.3 kHz (extracted core), in signoff/pending. Open (next issue)
+   * - R21
+     - Forward body bias passes 300 mV with slow transistors and low passives: 302.4 mV on the well clamp MWC, 298.5 mV on the OTA's header
+     - high
+     - The OTA's bulk diodes MCN 160/1 and MCP 100/0.5 (header target restored by MNS 6/2); the clamp MWC 134.4 um in an n-well of its own on vdd, so that no junction of its own is forward biased while it holds vdd - vwell where the 16.8 um clamp did (a wider clamp in the pair's well met 300 mV but took the gain at ss_cold to -3.07 to -3.48%)
+     - signoff: fbb_max at the five corners
+     - 240.6 / 275.0 / 198.5 / 283.1 / 187.5 mV (extracted core; the OTA's header the largest at ss_cold_rlow). Closed
+   * - R22
+     - The sign-off corners paired each process with its most favourable passives, so R18 to R21 went unseen and R1, R3, R12 and R14 were marked closed on three corners
+     - low
+     - The lock's five corners copied; every row of the whole amplifier and the block benches run at ss_cold_rlow and ff_hot_rhigh; R1, R3, R12 and R14 reopened with the figures of the five-corner run
+     - signoff: every row at the five corners; blocks
+     - Run of this revision: 12 of 22 items met; the misses are listed in signoff/pending with their figures. Closed as a method; the rows it found are R18 to R21, R23 and R24
+   * - R23
+     - The trim's reach covers about 1.2 sigma of the mismatch: 8 samples at tt give untrimmed gains of 7.71 to 8.30, one out of range
+     - high
+     - The untrimmed spread split by block and device group (doc/mismatch.md): the transconductor's replica mirror gives 1.54% of gain, the reference's core 0.76%. The reference's core at twice the width and current cut sigma(I_B) from 3.32 to 2.51% (kept). A copy with the replica mirror at 16 times the area cut the full sigma to 1.22% but made the replica loop unstable, and 4 times the area needed a 2.5 pF capacitor on vtail that slowed start-up (not kept). A fifth trim bit at the same step, reaching about +-8.5%, is proposed, not built
+     - mismatch: runs A to G; signoff: gain_err_18db_mismatch
+     - sigma of the untrimmed gain 2.05% over 50 samples (run A2), reach -3.7 to +4.1%; in the sign-off, 3 of 8 samples out of range (+6.3%, +5.7%, -3.6% untrimmed), the other 10 runs -0.95 to +0.68%; in signoff/pending. Open
+   * - R24
+     - Input-referred noise passes 40 uV with fast transistors, high passives and 70 C: 40.89 uV
+     - medium
+     - None in this revision: the noise budget with high R at 70 C is the next issue's work
+     - signoff: noise_18db at the five corners
+     - 33.5 / 32.7 / 35.5 / 27.9 / 40.87 uV (schematic row, extracted core); in signoff/pending. Open (next issue)
 
 3 Cases of the second review
 ----------------------------
@@ -174,9 +224,19 @@ source.
 4 Changes awaiting review
 -------------------------
 
-The corner work changed the architecture in four places that no independent review of the
-plan has read yet: the OTA's current set by a header from a replica loop, with a CMFB
+The corner work changed the architecture in four places that the third review read (R18 to
+R24 come from it): the OTA's current set by a header from a replica loop, with a CMFB
 footer and resistive common-mode sensing; the transconductor's cells switched at their
 tails' and loads' sources, with start-up aids; the three-branch reference with R_S in the K
 device's source and no switch replica; C_F of 0.25 pF with the OTA's C_gd in parallel.
-Each is recorded with its measured reason in doc/failures.md.
+
+The work on the crossings changed the circuit in three places that no review has read yet,
+each recorded with its measured reason in doc/failures.md, section 12:
+
+- the reference's core at twice the width and current, its outputs mirrored 1:2 (R23);
+- the OTA's bulk diodes sized for the I_B of ss_cold_rlow, with the header target raised 5%
+  (R21);
+- the transconductor's n-well clamp MWC in an n-well of its own on vdd, 134.4 um wide (R21).
+
+Option (b) of R19, a loop that sets a replica pair's g_m against a res_high_po unit, would
+be an architecture change; it was not built.
