@@ -20,8 +20,8 @@ All figures are from schematic simulations (ngspice, SKY130 models) unless marke
   ff_hot_rhigh = ff, 0.55 V, 70 C with high R and C; each bench's figures in
   build/signoff/blongm/spec/BENCH/CORNER/command.log). Figures given as five values are in
   the order tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh and come from the run of
-  this revision (clean clone, 27 min 56 s for the configuration); those given as three
-  values come from the three-corner run of the revision before;
+  this revision made by ``.ci/run`` on a clean clone (27 min 24 s for the whole of CI);
+  those given as three values come from the three-corner run of the revision before;
 - **ota**, **gmneg**: ``signoff run signoff/ota.toml`` and ``signoff run signoff/gmneg.toml``
   (drawn blocks, extracted);
 - **blocks**: ``make blocks`` (block benches of ``benches/blocks/*.toml``; the five
@@ -94,7 +94,7 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - Nyquist-aware margin, kicked transients at every other code
      - pytest: test_margin.py; signoff: pm, latch
-     - Three corners: pm 70.3 / 64.1 / 80.9 deg, no latched code. Five corners (extracted core): 71.1 / 64.3 / (the run at ff_hot was killed for memory; fixed by freeing each analysis's plots) / 62.6 / 84.2 deg, no latched code. Closed at the four corners that ran
+     - Three corners: pm 70.3 / 64.1 / 80.9 deg, no latched code. Five corners (extracted core): 71.1 / 64.3 / 80.8 / 62.6 / 84.2 deg, no latched code. Closed
    * - R9
      - A trim sweep could see a different die at each code
      - high

@@ -29,34 +29,38 @@ g0 g1 g2 t0 t1 t2 t3`. The gain g<2:0> is thermometer-coded (000 0 dB, 001 6 dB,
 
 ## 2 Results
 
-The results of the sign-off run (`signoff run signoff/blongm.toml`) of this revision are
-given in Table 1, at 18 dB unless stated, each corner at the trim code it picks at 27 C and
-0.6 V. The OTA and the transconductor are extracted from their layouts (capacitance only),
-and cgmref, rnet and cfb are schematics.
+The results of the sign-off run of this revision (`signoff run signoff/blongm.toml`, run by
+`.ci/run` on a clean clone) are given in Table 1, at 18 dB unless stated, each corner at the
+trim code it picks at 27 C and 0.6 V. The OTA and the transconductor are extracted from
+their layouts (capacitance only), and cgmref, rnet and cfb are schematics. The corners are
+those of the lock: tt (27 C, 0.6 V), ss_cold (ss, 0 C, 0.55 V, high R and C), ff_hot (ff,
+70 C, 0.65 V, low R and C), ss_cold_rlow (ss, 0 C, 0.55 V, low R and C) and ff_hot_rhigh
+(ff, 70 C, 0.55 V, high R and C).
 
 Table 1. Results
 
-| figure | tt | ss_cold | ff_hot | limit | bench |
-|---|---|---|---|---|---|
-| trim code | 7 | 8 | 8 | 1 to 14 | ac |
-| gain error after trim, 0.55 to 0.65 V and 0 to 70 C | -1.62 to +0.35% | -2.98 to +1.22% | -2.21 to +0.15% | +-3% | ac |
-| worst gain error, 0/6/12/18 dB from a supply ramp, controls from the logic | -0.39% | -2.98% | -1.04% | +-3% | func |
-| -3 dB bandwidth | 125.6 kHz | 104.5 kHz | 122.2 kHz | >= 100 kHz | ac |
-| THD, 10 kHz, 300 mVpp differential out | -58.6 dB | -64.2 dB | -43.7 dB | <= -40 dB | thd |
-| input-referred noise, 1 to 100 kHz | 33.5 uV | 32.8 uV | 35.5 uV | <= 40 uV | noise |
-| supply power, worst setting (junction current 2.1 nA) | 4.36 uW | | | <= 7.5 uW at tt | power |
-| phase margin, trimmed code +-1, every setting | 70.3 deg | 64.1 deg | 80.9 deg | >= 55 deg | pm |
-| codes that latch | 0 | 0 | 0 | 0 | pm |
-| settling after a 10 us supply ramp | 37.4 us | 68.4 us (not met) | 43.9 us | <= 50 us | startup |
-| largest forward body bias | 260 mV | 290 mV | 221 mV | <= 300 mV | fbb |
-| least internal loop margin | 55.7 deg | 68.2 deg | 51.8 deg | >= 45 deg | stab |
-| model against transistors, 18 dB at the trimmed code | 0.004 dB | 0.065 dB | 0.003 dB | <= 0.1 dB | model |
-| model gain error over 0 to 70 C, trimmed | -0.71% | -2.24% | -0.53% | +-3% | model |
-| calibration bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | cal |
-| logic setup and hold slack (slow and fast, 5% derate), route violations | 15.22 ns, 0.203 ns, 0 | | | >= 0, >= 0, 0 | flow |
+| figure | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | limit | bench |
+|---|---|---|---|---|---|---|---|
+| trim code | 7 | 8 | 8 | 9 | 7 | 1 to 14 | ac |
+| gain error after trim, 0.55 to 0.65 V and 0 to 70 C | -1.52 to +0.42% | -2.93 to +1.20% | -1.72 to +0.21% | -5.48 to +1.20% (not met) | -2.29 to +0.30% | +-3% | ac |
+| worst gain error, 0/6/12/18 dB from a supply ramp, controls from the logic | -0.35% | -2.93% | -0.81% | -5.48% (not met) | -3.86% (not met) | +-3% | func |
+| -3 dB bandwidth | 127.0 kHz | 105.6 kHz | 123.9 kHz | 137.7 kHz | 84.3 kHz (not met) | >= 100 kHz | ac |
+| THD, 10 kHz, 300 mVpp differential out | -59.8 dB | -65.0 dB | -44.8 dB | -68.2 dB | -37.7 dB (not met) | <= -40 dB | thd |
+| input-referred noise, 1 to 100 kHz | 33.5 uV | 32.7 uV | 35.5 uV | 27.9 uV | 40.9 uV (not met) | <= 40 uV | noise |
+| supply power, worst setting (junction current 1.4 nA) | 4.77 uW | | | | | <= 7.5 uW at tt | power |
+| phase margin, trimmed code +-1, every setting | 71.1 deg | 64.3 deg | 80.8 deg | 62.6 deg | 84.2 deg | >= 55 deg | pm |
+| codes that latch | 0 | 0 | 0 | 0 | 0 | 0 | pm |
+| settling after a 10 us supply ramp | 32.1 us | 77.4 us (not met) | 44.2 us | 112.6 us (not met) | 27.6 us | <= 50 us | startup |
+| largest forward body bias | 241 mV | 275 mV | 198 mV | 283 mV | 188 mV | <= 300 mV | fbb |
+| least internal loop margin | 57.2 deg | 76.8 deg | 53.1 deg | 90.2 deg | 61.0 deg | >= 45 deg | stab |
+| model against transistors, 18 dB at the trimmed code | 0.004 dB | 0.067 dB | 0.003 dB | 0.041 dB | 0.005 dB | <= 0.1 dB | model |
+| model gain error over 0 to 70 C, trimmed | -0.64% | -2.66% | -0.24% | -5.03% (not met) | -2.24% | +-3% | model |
+| calibration bench failures, unknown outputs after reset | 0, 0 | | | | | 0, 0 | cal |
+| logic setup and hold slack (slow and fast, 5% derate), route violations | 15.22 ns, 0.203 ns, 0 | | | | | >= 0, >= 0, 0 | flow |
 
-Under mismatch (8 samples at tt, 0 and 70 C), one sample ends out of trim range with the
-drawn core; the other 14 runs give -0.94 to +0.65%.
+Under mismatch (8 samples at tt, 0 and 70 C), samples 1, 5 and 8 end out of trim range with
+the drawn core; the other 10 runs give -0.95 to +0.68%. doc/mismatch.md splits the spread by
+block and device group (`make mismatch`, `make mismatch-split`).
 
 `signoff run signoff/blongm.toml` ends **SIGNOFF OPEN**: every row that is not met stands in
 [signoff/pending](signoff/pending). `signoff run signoff/ota.toml` ends SIGNOFF PASS (DRC,
@@ -75,7 +79,7 @@ OPEN means that everything that failed is on the pending list).
 
 The two commands:
 
-    make typical     # set up (pip), build the netlists, run the whole amplifier at tt and print its figures
+    make typical     # set up (pip), build the netlists and layouts, run the whole amplifier at tt and print its figures
     make test        # set up, build the netlists and layouts, run the tests of the product code (what .ci/run calls)
 
 Other targets are listed in Table 2.
@@ -84,17 +88,21 @@ Table 2. Other make targets
 
 | target | does |
 |---|---|
-| `make signoff` | the whole sign-off, every configuration in signoff/ (about half an hour) |
+| `make signoff` | the whole sign-off, every configuration in signoff/ (about half an hour on 8 cores) |
 | `make netlists`, `make layout` | the leaf cells' SPICE from xschem and the drawn blocks' GDS from Magic, in build/ |
 | `make cal`, `make flow` | the calibration logic's Icarus bench and reset test; the logic through the stock flow |
-| `make blocks` | block benches at tt, ss_cold and ff_hot (build/blocks.txt) |
+| `make blocks` | block benches at the five corners (build/blocks.txt) |
+| `make mismatch`, `make mismatch-split` | the untrimmed gain over 50 mismatch samples, and split by device group (doc/mismatch.md) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
 | `make curves` | the datasheet's curves (doc/*.png) |
 | `make model-grid` | the model against the transistors over code, temperature and supply (doc/model.md) |
 | `make plots` | the layout pictures in doc/ |
 
-`.ci/run` installs what the project uses, runs `make test`, then `signoff run` on every
-configuration in signoff/ and prints signoff/pending.
+`.ci/run` installs what the project uses, runs the main job as far as its first figures
+(`make typical TYPICAL_BENCHES=ac`, so that a main command that cannot run in a fresh clone
+fails CI), runs `make test`, then `signoff run` on every configuration in signoff/ and prints
+signoff/pending. On this machine (8 cores) it took 27 min 24 s on a clean clone of this
+revision with an empty HOME.
 
 ## 4 Project layout
 

@@ -426,3 +426,16 @@ with the OTA and the transconductor extracted, as each item says.
     analyses to the same figures as Sparse (ac tt identical to six digits) in about 60% of
     the time. Fix: the function bench and the noise benches (KLU breaks .noise) keep
     Sparse; func at tt: -0.37%.
+12. **A pm run at ff_hot was killed by the kernel** (exit -9 in the five-corner sign-off, eight
+    runs side by side). Cause: ngspice keeps every plot, and a pm or fbb run makes 64
+    transients of the whole amplifier in one image (3.9 GB resident). Fix: each analysis
+    first destroys the plots before it (blongm/spice.py; the vectors read before are
+    copies): pm at ff_hot 80.8 deg, the machine's used memory under 7 GB during the run.
+13. **CI would take about 45 minutes with five corners** (the three-corner CI took 22.5
+    minutes; the five-corner run of signoff/blongm.toml alone about 37). Fixes that change
+    no figure: KLU in place of Sparse where it solves the same points (item 11), one trim
+    sweep a die (item 4), and item 12, which lets the eight runs proceed side by side. A
+    reorder of the benches in signoff/blongm.toml, to start pm and fbb first, was taken
+    back: the sign-off starts its runs in the order of the limits' rows. `.ci/run` on a
+    clean clone with an empty HOME: 27 min 24 s, of which signoff/blongm.toml 21.5 min of
+    rows and 3.2 min of planted faults.
