@@ -430,7 +430,7 @@ with the OTA and the transconductor extracted, as each item says.
     runs side by side). Cause: ngspice keeps every plot, and a pm or fbb run makes 64
     transients of the whole amplifier in one image (3.9 GB resident). Fix: each analysis
     first destroys the plots before it (blongm/spice.py; the vectors read before are
-    copies): pm at ff_hot 80.8 deg, the machine's used memory under 7 GB during the run.
+    copies): pm at ff_hot 80.8 deg; `free` read 6 GB in use at one look during the CI run.
 13. **CI would take about 45 minutes with five corners** (the three-corner CI took 22.5
     minutes; the five-corner run of signoff/blongm.toml alone about 37). Fixes that change
     no figure: KLU in place of Sparse where it solves the same points (item 11), one trim
