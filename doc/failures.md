@@ -376,11 +376,27 @@ with the OTA and the transconductor extracted, as each item says.
    supply. With I_B moved +-40% and R_S held, g_n/I_B moves -5.3 to +3.9%, because the pair is
    in moderate inversion. Part of the +-4% tracking over the corners comes from errors that
    cancel: MRM in triode at ss (70 mV) raises the replica's current, and MRQ's triode error
-   at (ff, 70 C) offsets the pair's lost g_n. The reference's gm device on the pair's well
-   (option a) was not simulated: even with n cancelled, the inversion-level term of g_n/I_B
-   alone exceeds +-2%, and the gm·R_S of a constant-gm core itself moves between ln 4 and 1
-   with inversion level. The loop that sets a replica pair's g_m against a res_high_po unit
-   (option b) is the route that remains. Not built. Open.
+   at (ff, 70 C) offsets the pair's lost g_n. Option (a), the reference's devices at the
+   pair's body bias, was tried on the block bench in its ideal form: a copy of the cgmref
+   netlist with the bulk of MP1, MP1B, MP0 and MP0B driven by a behavioural source at
+   vdd - (csr - vwell) and that of MPK1 to MPK8 at b - (csr - vwell), so each sees the pair's
+   forward bias from its own source (gmneg_rs at the six corners of
+   benches/blocks/gmneg.toml, schematic, against the same run of the present design):
+
+   | corner | drift, present | drift, option (a) | well +-150 mV, option (a) | I_B +-40%, option (a) |
+   |---|---|---|---|---|
+   | tt | -3.35 to +1.85% | -1.53 to +0.38% | -2.45 to +1.01% | -3.22 to +3.78% |
+   | ss_cold | -7.22 to +3.08% | -5.33 to +0.73% | -30.6 to +1.25% | -10.8 to +6.33% |
+   | ff_hot | -5.34 to +0.79% | -6.55 to +0.50% | -14.6 to +5.78% | -3.11 to +3.99% |
+   | ss_cold_rlow | -13.9 to +3.21% | -13.3 to +0.65% | -37.0 to +5.44% | -17.4 to +14.0% |
+   | ff_hot_rhigh | -6.69 to +0.86% | -8.23 to +0.57% | -19.6 to +7.70% | -3.17 to +3.53% |
+
+   Option (a) cancels n where the pair sits in weak inversion (tt, and ss_cold's upper
+   points), but leaves the inversion-level term of g_n/I_B, which the I_B sweep shows at up to
+   -17.4%, and it does not move the worst point, ss_cold_rlow at 0 C and 0.55 V, which is a
+   headroom limit and not an n term. Its sweeps exceed +-2%, so it was not built into the
+   circuit. The loop that sets a replica pair's g_m against a res_high_po unit (option b) is
+   the route that remains. Not built. Open.
 6. **The OTA's forward bias reached 298.5 mV at ss_cold_rlow** (header MH; vbn 297.6 mV;
    fbb steps at 12 dB code 15, extracted; target 285 mV). Cause: the diode-set bulk biases
    rise 26 to 30 mV for each factor e of I_B, and I_B is 1.36 times that of ss_cold there.
