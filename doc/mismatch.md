@@ -34,6 +34,7 @@ Table 1. Runs
 |-----|---------|---------|---------|
 | A | `make mismatch` (bench mm_all, output build/mismatch.txt), earlier cgmref | ota and gmneg extracted | 50 |
 | A2 | `make mismatch` with the cgmref of Section 5.1 | ota and gmneg extracted | 50 |
+| A3 | `make mismatch` after the n-well clamp MWC moved to an n-well of its own (doc/failures.md section 12 item 2) | ota and gmneg extracted | 50 |
 | B | `signoff sim benches/mismatch.toml` with the twelve groups of Table 3 and mm_all, `--corner tt --schematic --samples 50 -j 3` | schematic | 50 |
 | C | the same with the parts of Table 4 | schematic | 50 |
 | D | `signoff sim benches/mismatch.toml mm_reach --samples 0 -j 3` (five corners) | ota and gmneg extracted | 0 |
@@ -42,7 +43,10 @@ Table 1. Runs
 | G | `signoff sim signoff/blongm.toml power --corner tt` and `startup --corner ss_cold`, `--samples 0` | ota and gmneg extracted | 0 |
 
 Runs A to D were made with the cgmref that preceded the change of Section 5.1, and runs A2 and
-G after it. Runs E and F and the groups ref_core and ref_mirrors of run B were repeated for
+G after it. Run A3 is of the present design: the clamp's move changes the order of the
+extracted transconductor's devices, so sample k of run A3 is another die than sample k of
+run A2. Its samples 1 to 8 are the dies of the sign-off's mismatch row, whose trimmed
+figures are given in Section 6. Runs E and F and the groups ref_core and ref_mirrors of run B were repeated for
 each cgmref variant of Table 5. `make mismatch-split` runs B and C together and writes
 build/mismatch_split.txt.
 
@@ -57,6 +61,7 @@ Table 2. Untrimmed 18 dB gain error at code 8, tt, 27 C, 0.6 V
 |-----|---------|---------|------|-------|--------|---------|
 | A | extracted | +0.33% | +0.59% | 2.07% | -3.58% | +4.69% |
 | A2 | extracted | +0.35% | +0.44% | 2.05% | -3.46% | +4.69% |
+| A3 | extracted | +0.36% | +0.51% | 2.45% | -3.63% | +6.34% |
 | B | schematic | +0.33% | +0.71% | 2.15% | -2.78% | +5.50% |
 
 The cgmref change lowers the whole spread by less than the 10% uncertainty of a sigma from 50
@@ -216,7 +221,12 @@ Table 8. Trim point figures at the five corners (run D, extracted)
 The step is 0.56 to 0.57% of gain (1.9 to 2.0% of g_n), so quantization is 0.28 to 0.29% and
 the step cannot grow. The steps shrink toward code 0, so the present 4-bit DAC trims errors
 from about -3.7% to +4.1%. One of the 50 samples of run A (+4.69%) lies outside it, and one of
-run A2 (+4.69%).
+run A2 (+4.69%). In run A3 five of the 50 lie outside it (+6.34%, +6.08%, +5.71% and +4.63%
+above, -3.63% below); three of them are samples 1, 5 and 8, which end out of trim range in
+the sign-off's row gain_err_18db_mismatch (the trim's least error at code 0, 0 and 15). The
+spread of run A3 is about 20% wider than that of run A2, about twice the standard error of a
+sigma from 50 samples; the two runs draw different dies, and no group split was run on the
+present design.
 
 The reach needed for the present spread (sigma 2.07%) and for the spread with the gmneg copy
 of Section 5.2 (sigma 1.22%) is given in Table 9, with L = 0.57%.
