@@ -198,7 +198,7 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - The untrimmed spread split by block and device group (doc/mismatch.md): the transconductor's replica mirror gives 1.54% of gain, the reference's core 0.76%. The reference's core at twice the width and current cut sigma(I_B) from 3.32 to 2.51% (kept). A copy with the replica mirror at 16 times the area cut the full sigma to 1.22% but made the replica loop unstable, and 4 times the area needed a 2.5 pF capacitor on vtail that slowed start-up (not kept). A fifth trim bit at the same step, reaching about +-8.5%, is proposed, not built
      - mismatch: runs A to G; signoff: gain_err_18db_mismatch
-     - sigma of the untrimmed gain 2.05% over 50 samples (run A2), reach -3.7 to +4.1%; in the sign-off, 3 of 8 samples out of range (+6.3%, +5.7%, -3.6% untrimmed), the other 10 runs -0.95 to +0.68%; in signoff/pending. Open
+     - sigma of the untrimmed gain 2.05% over 50 samples (run A2) and 2.45% on the present design (run A3, five of 50 beyond the reach of -3.7 to +4.1%); in the sign-off, 3 of 8 samples out of range (+6.3%, +5.7%, -3.6% untrimmed), the other 10 runs -0.95 to +0.68%; in signoff/pending. Open
    * - R24
      - Input-referred noise passes 40 uV with fast transistors, high passives and 70 C: 40.89 uV
      - medium
