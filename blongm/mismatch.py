@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from . import MeasurementError
+from . import MeasurementError, netlist
 
 CELLS = ("ota", "gmneg", "cgmref", "rnet", "cfb")
 GAIN_TARGET = 8.0
@@ -69,18 +69,6 @@ def _logical_lines(text):
     return lines
 
 
-def _instance_nodes(words):
-    """Nodes of an X line: the words between the name and the subcircuit."""
-    plain = []
-    for word in words[1:]:
-        if "=" in word:
-            break
-        plain.append(word)
-    if len(plain) < 2:
-        raise MeasurementError(f"instance {words[0]} has no nodes")
-    return plain[:-1]
-
-
 def silence(cells_text, group):
     """The cells' netlist with every device's mismatch off except the group's.
 
@@ -117,7 +105,7 @@ def silence(cells_text, group):
         name = words[0] if words else ""
         if (cell in patterns and name[:1].lower() == "x"
                 and any(p.fullmatch(name) for p in patterns[cell])):
-            nodes = list(dict.fromkeys(_instance_nodes(words)))
+            nodes = list(dict.fromkeys(netlist.instance(" ".join(words))[1]))
             wrapper = f"mm_{cell}_{name.lower()}"
             wrappers += [f".subckt {wrapper} {' '.join(nodes)}",
                          ".param mismatch_factor=1", *phys, f".ends {wrapper}"]
