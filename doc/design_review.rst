@@ -192,7 +192,7 @@ Table 1 holds the findings, their fixes and their results.
      - low
      - The lock's five corners copied; every row of the whole amplifier and the block benches run at ss_cold_rlow and ff_hot_rhigh; R1, R3, R12 and R14 reopened with the figures of the five-corner run
      - signoff: every row at the five corners; blocks
-     - Run of this revision: 12 of 22 items met; the misses are listed in signoff/pending with their figures. Closed as a method; the rows it found are R18 to R21, R23 and R24
+     - Run of this revision: 14 of 22 items met; the misses are listed in signoff/pending with their figures. Closed as a method; the rows it found are R18 to R21, R23 and R24
    * - R23
      - The trim's reach covers about 1.2 sigma of the mismatch: 8 samples at tt give untrimmed gains of 7.71 to 8.30, one out of range
      - high

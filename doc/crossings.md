@@ -43,8 +43,10 @@ within 0.45 but above the 0.3 aimed at.
 
 The transconductor misses its budgets at three crossings. At ss_rc_low the low resistors
 raise I_B to 143 nA, the tails fall deeper into triode (31 mV of V_SD) and eps at code 8
-reaches 14%, beyond the trim's reach of about +-12%. This case is listed in
-signoff/pending (crossing_ss_rc_low); the whole amplifier has not been run at that crossing.
+reaches 14%, beyond the trim's reach of about +-12%. The lock now holds this crossing as the
+corner ss_cold_rlow, where the sign-off runs the whole amplifier: the case is the row
+gain_err_18db there (-5.48% at 0 C and 0.55 V), listed in signoff/pending, and its project
+row crossing_ss_rc_low was removed.
 
 rnet_r reads a ratio error of 4.4% at 0 dB at ff_hot_low. That bench holds its ports at a vcm
 chosen from the supply alone (0.231 V at 0.55 V, the ss value), while cgmref gives 0.299 V
