@@ -343,7 +343,15 @@ with the OTA and the transconductor extracted, as each item says.
      copy MWT and the replica tail MRT both answer to vwell and to vtail, so the replica
      loop and the well loop set one current with two gates, and only the tails' drain
      voltage tells them apart; the replica loop's gain at DC falls to 0.087 and vtail
-     settles at the pace of the well loop.
+     settles at the pace of the well loop. The -59.5 deg is not a measure of that design's
+     stability: rerun at tt on a copy with the stab bench saving its loop (not committed),
+     |L| of the replica loop rises from 0.086 at DC to 2.2 near 30 kHz with its phase
+     rising through 180 deg, so the curve circles -1 once counterclockwise. With the
+     replica loop cut, the tails' bulk on vwell makes the well loop positive feedback
+     (vwell up, less saturated tail current, less sink, vwell up), so the cut circuit has
+     one pole in the right half-plane, and the closed loop is stable, as the settled
+     start-up shows. The stab bench assumes no such pole for its internal loops, so a
+     design that puts the tails in the pair's well needs its count first.
    - *Loads at 6/6, MB 117 and MWC 134.4 with the tails back on vdd at W/L 15* (gmneg_rs at
      five corners, schematic): drift -15.0% at (ss_cold_rlow, 0 C, 0.55 V) and -6.6% at
      (ff_hot_rhigh, 70 C, 0.55 V). The tails' headroom alone sets the slow end, and wider
