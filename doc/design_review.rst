@@ -172,7 +172,7 @@ Table 1 holds the findings, their fixes and their results.
    * - R19
      - Gain error after trim fails with slow transistors and low passives: -5.34% at ss, 0 C, 0.55 V, low R and C (code 9); g_n R_S drifts -14.1% there, past the +-4% budget
      - high
-     - Three attempts (doc/failures.md section 12 item 1): loads at 12/12 (start-up unsettled after 150 us); loads at 6/6 with the tails in the pair's n-well (-1.65% there, all 45 points met, but start-up at tt 58.0 us and the replica loop -59.5 deg, so taken out); loads at 6/6 with the tails on vdd (g_n R_S -15.0% there). Route (a), the reference's devices at the pair's body bias, tried in ideal form on the block bench (item 5): drift at tt -1.53 to +0.38%, but -13.3% still at ss_cold_rlow, 0 C, 0.55 V, and its well and I_B sweeps move g_n R_S by up to -37% and -17.4%, beyond the +-2% asked, so it was not built in. Route (b), a replica pair's g_m set against a res_high_po unit, was not built
+     - Three attempts (doc/failures.md section 12 item 1): loads at 12/12 (start-up unsettled after 150 us); loads at 6/6 with the tails in the pair's n-well (-1.65% there, all 45 points met, but start-up at tt 58.0 us, so taken out; its replica loop's -59.5 deg comes from an open-loop pole in the right half-plane that the stab bench assumes away); loads at 6/6 with the tails on vdd (g_n R_S -15.0% there). Route (a), the reference's devices at the pair's body bias, tried in ideal form on the block bench (item 5): drift at tt -1.53 to +0.38%, but -13.3% still at ss_cold_rlow, 0 C, 0.55 V, and its well and I_B sweeps move g_n R_S by up to -37% and -17.4%, beyond the +-2% asked, so it was not built in. Route (b), a replica pair's g_m set against a res_high_po unit, was not built
      - signoff: gain_err_18db, function, model_sweep at ss_cold_rlow; blocks: gmneg_rs with its well-bias and I_B sweeps
      - gain_err_18db -5.48% at ss_cold_rlow, 0 C, 0.55 V; function -5.48%; model_sweep -5.03% (extracted core); in signoff/pending. Open
    * - R20
