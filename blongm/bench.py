@@ -157,6 +157,7 @@ class Bench:
         for ctl in CONTROLS:
             controls += [f"v{ctl} {ctl}s 0 dc 0",
                          f"r{ctl} {ctl}s {ctl} 1k"]
+        self._controls = controls
         self.deck = self._write(name, controls)
         self.log = open(os.path.join(self.dir, f"{name}.ngspice.log"), "w")
         self.sp = Ngspice(log=self.log)
@@ -173,17 +174,21 @@ class Bench:
         self.sp.load(deck)
         self.sp.cmd(f"option {self.solver}")
 
-    def _write(self, name, controls):
+    def _lines(self, name, controls, vdd, includes):
+        """The deck's lines with the supply's DC value vdd and the files included."""
         vdd_wave, emf_wave, extra = self._wave
-        lines = [f"* blongm bench {name}, written by blongm.bench for one run",
-                 f".include {self.header}", f".include {self.cells_path}",
-                 f".include {self.top}", DUT,
-                 f"vdd vdd 0 dc {self.vdd} {vdd_wave}", *controls,
-                 "ecm cm 0 vcm 0 1",
-                 f"vdiff dm 0 dc 0 ac 1 {emf_wave}",
-                 "esp sp cm dm 0 0.5", "esn sn cm dm 0 -0.5",
-                 "rsp sp inp 2k", "rsn sn inn 2k",
-                 "clp outp 0 2p", "cln outn 0 2p", *extra, ".end"]
+        return [f"* blongm bench {name}, written by blongm.bench for one run",
+                *(f".include {path}" for path in includes), DUT,
+                f"vdd vdd 0 dc {vdd} {vdd_wave}", *controls,
+                "ecm cm 0 vcm 0 1",
+                f"vdiff dm 0 dc 0 ac 1 {emf_wave}",
+                "esp sp cm dm 0 0.5", "esn sn cm dm 0 -0.5",
+                "rsp sp inp 2k", "rsn sn inn 2k",
+                "clp outp 0 2p", "cln outn 0 2p", *extra, ".end"]
+
+    def _write(self, name, controls):
+        lines = self._lines(name, controls, self.vdd,
+                            (self.header, self.cells_path, self.top))
         deck = os.path.join(self.dir, f"{name}.sp")
         with open(deck, "w") as fh:
             fh.write("\n".join(lines) + "\n")
@@ -255,7 +260,6 @@ class Bench:
                 trim.check_repeat(table[code], again)
                 print(f"# trim sweep read from {path}; code {code} measured again here: "
                       f"{again:.4f}", flush=True)
-                seen = sorted(table.items())
             else:
                 try:
                     code, err, table = trim.run(measure_code)
@@ -270,12 +274,11 @@ class Bench:
         return code
 
     def _die_text(self):
-        """All that defines this run's die, its run point taken out (blongm.trim)."""
-        deck = open(self.deck).read().replace(f"vdd vdd 0 dc {self.vdd} ", "vdd vdd 0 dc RUN ")
-        # the included files' contents count, not the run folder they sit in
-        for path, label in ((self.header, "HEADER"), (self.cells_path, "CELLS"),
-                            (self.top, "TOP")):
-            deck = deck.replace(path, label)
+        """All that defines this run's die, its run point taken out (blongm.trim): the
+        deck as written, but with the supply's DC value and the run folder's paths left
+        out, since the included files count by their contents."""
+        deck = "\n".join(self._lines(self.name, self._controls, "RUN",
+                                      ("HEADER", "CELLS", "TOP")))
         return trim.die_text(open(self.header).read(), open(self.cells_path).read(),
                              open(self.top).read(), deck)
 
