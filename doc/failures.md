@@ -361,13 +361,20 @@ with the OTA and the transconductor extracted, as each item says.
    loop and the well loop must sense different quantities (item 5). Row gain_err_18db stays
    in signoff/pending with its figure.
 2. **The well clamp's own junction reached 302.4 mV at ss_cold_rlow** (fbb, extracted; 300
-   mV limit, 285 mV aimed at). Fix: MWC from 16.8 to 134.4 um wide (80 fingers): the block
-   bench gives 248.5 mV at (ss_cold_rlow, 0 C, 0.55 V) (67.2 um gave 264.0 mV), and the
-   whole amplifier's largest forward bias there is 283.1 mV, on the OTA's header (fbb,
-   extracted, 0 dB code 15). Cost: the clamp holds vwell where the pair wanted more forward
-   bias at that one point, so g_n·R_S drifts -20.3% there (-14.1% before); the gain row
-   fails there either way (item 1). Start-up: tt 27.5 us, ss_cold 90.2 us (startup,
-   extracted; 37.8 and 75.8 us before), the OTA's vh the slowest node.
+   mV limit, 285 mV aimed at). The clamp MWC (gate = drain = n-well, source at vdd) sat in
+   the pair's n-well, so its source junction carried the whole of vdd - vwell. Attempt: a
+   wider clamp in the same well. 134.4 um gave 248.5 mV on the block bench at
+   (ss_cold_rlow, 0 C, 0.55 V) and 283.1 mV in the whole amplifier, but held vwell where
+   the pair wanted more forward bias, so the gain after trim at (ss_cold, 0 C, 0.55 V), a
+   row met before at -2.98%, fell to -3.48% (ac, extracted); 67.2 um gave -3.24% and 33.6
+   um -3.07%. Not kept. Fix: MWC at 134.4 um (80 fingers) in an n-well of its own on vdd,
+   so no junction of its own is forward biased, and the pairs' cs - vwell is the largest
+   bias it leaves. On the block bench (gmneg_rs at 0 C, 0.55 V) it holds vdd - vwell at
+   281.1 mV at ss_cold, where the 16.8 um clamp in the pair's well held 278.7 mV (268.8 um
+   on vdd held 266.2 mV, 67.2 um 295.2 mV), and the pairs' forward bias is 246.8 mV at
+   ss_cold and 266.5 mV at ss_cold_rlow. Whole amplifier (sign-off run, extracted): fbb_max
+   283.1 mV at ss_cold_rlow, on the OTA's header; gain at (ss_cold, 0 C, 0.55 V) -2.93%;
+   start-up 32.1 us at tt and 77.4 us at ss_cold.
 3. **Nominal g_n at tt moved about 4% above codes 7 and 8** with the loads of item 1's
    second attempt, once the unit current no longer sagged; MB from 112 to 117 units put it
    back (11.12 and 11.34 uS at codes 7 and 8). Taken out with that attempt.
