@@ -7,7 +7,6 @@ and temperature move by alter and option temp, never by a re-parse, so one run i
 one die (review R9). Any failure exits non-zero. Around the amplifier: a
 differential EMF around vcm through 2 kOhm per side, 2 pF on each output, controls
 through 1 kOhm."""
-import fcntl
 import os
 import subprocess
 import sys
@@ -20,8 +19,6 @@ from .spice import Ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "netlist", "blongm.spice")
-# trim records, one a die, shared by the runs of a sign-off (blongm.trim)
-TRIM_RECORDS = os.path.join(ROOT, "build", "trim_records")
 DUT = "xdut vdd 0 inp inn outp outn vcm g0 g1 g2 t0 t1 t2 t3 blongm"
 
 SETTINGS = {0: (0, 0, 0), 6: (1, 0, 0), 12: (1, 1, 0), 18: (1, 1, 1)}   # g0 g1 g2
@@ -117,6 +114,15 @@ def logic_lines(vvp, writes, reset_end):
     return lines
 
 
+def at_frequency(freq, target, rel=1e-9):
+    """Index of the point of a sweep at the target frequency."""
+    f = np.asarray(freq, dtype=float)
+    hit = np.nonzero(np.abs(f / target - 1) < rel)[0] if f.ndim == 1 else []
+    if len(hit) != 1:
+        raise MeasurementError(f"the sweep has no single point at {target:g} Hz")
+    return int(hit[0])
+
+
 def build_logic(workdir):
     """The logic compiled for d_cosim (tb/build_cosim.sh); its absolute path."""
     vvp = os.path.join(os.path.abspath(workdir), "blongm_cosim.vvp")
@@ -157,7 +163,6 @@ class Bench:
         for ctl in CONTROLS:
             controls += [f"v{ctl} {ctl}s 0 dc 0",
                          f"r{ctl} {ctl}s {ctl} 1k"]
-        self._controls = controls
         self.deck = self._write(name, controls)
         self.log = open(os.path.join(self.dir, f"{name}.ngspice.log"), "w")
         self.sp = Ngspice(log=self.log)
@@ -247,40 +252,16 @@ class Bench:
             seen.append((code, gain))
             return gain
 
-        # one sweep a die: the first run of a die sweeps and keeps the record while
-        # the others of the same die wait on its lock, then read it
-        os.makedirs(TRIM_RECORDS, exist_ok=True)
-        path = os.path.join(TRIM_RECORDS, trim.record_name(self._die_text()))
-        with open(path + ".lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if os.path.exists(path):
-                table = trim.read_record(path)
-                code, err = trim.pick(table)
-                again = measure_code(code)
-                trim.check_repeat(table[code], again)
-                print(f"# trim sweep read from {path}; code {code} measured again here: "
-                      f"{again:.4f}", flush=True)
-            else:
-                try:
-                    code, err, table = trim.run(measure_code)
-                finally:
-                    print("# trim sweep (code: gain at 1 kHz, 18 dB): " +
-                          ", ".join(f"{c}: {g:.4f}" for c, g in seen), flush=True)
-                trim.write_record(path, table)
+        try:
+            code, err, table = trim.run(measure_code)
+        finally:
+            print("# trim sweep (code: gain at 1 kHz, 18 dB): " +
+                  ", ".join(f"{c}: {g:.4f}" for c, g in seen), flush=True)
         self.code = code
         self.table = table
         self.controls(18, code)
         self.out("trim_code", code)
         return code
-
-    def _die_text(self):
-        """All that defines this run's die, its run point taken out (blongm.trim): the
-        deck as written, but with the supply's DC value and the run folder's paths left
-        out, since the included files count by their contents."""
-        deck = "\n".join(self._lines(self.name, self._controls, "RUN",
-                                      ("HEADER", "CELLS", "TOP")))
-        return trim.die_text(open(self.header).read(), open(self.cells_path).read(),
-                             open(self.top).read(), deck)
 
     def out(self, name, value):
         value = float(value)
@@ -292,6 +273,19 @@ class Bench:
         self.sp.cmd(f"tran {step} {stop} {start}")
         return self.sp.vec("time").real
 
+    def operating_point(self, nets):
+        """DC values of nets from the operating point kept by the last analysis."""
+        kept = [p for p in self.sp.plots() if p.startswith("op")]
+        if not kept:
+            raise MeasurementError("the last analysis kept no operating point")
+        self.sp.cmd(f"setplot {kept[0]}")
+        return {n: self.sp.vec(n).real[0] for n in nets}
+
+    def save(self, vectors):
+        """Keep only these vectors in the analyses that follow (and their scale)."""
+        self.sp.cmd("delete all")
+        self.sp.cmd("save " + " ".join(vectors))
+
 
 # ---- the benches -------------------------------------------------------------
 
@@ -301,15 +295,20 @@ def bench_ac():
     b.at_run_point()
     b.controls(18, 8)
     b.out("gain_err_untrimmed_pct", (b.gain_1k() / 8 - 1) * 100)
+
+    # One sweep at the trimmed code gives the gain at 1 kHz (one of its points), the
+    # band edge and its operating point (keepopinfo), since each analysis solves the
+    # operating point anew.
     b.controls(18, b.code)
-    b.out("gain_err_pct", (b.gain_1k() / 8 - 1) * 100)
-    # the virtual ground's DC common mode against vcm (second review, case 1)
-    b.sp.cmd("op")
-    v = {n: b.sp.vec(n).real[0] for n in ("xdut.xp", "xdut.xn", "vcm")}
-    b.out("vx_err_mv", ((v["xdut.xp"] + v["xdut.xn"]) / 2 - v["vcm"]) * 1e3)
+    b.save(("outp", "outn", "xdut.xp", "xdut.xn", "vcm"))
+    b.sp.cmd("option keepopinfo")
     b.sp.cmd("ac dec 40 100 100meg")
     f = b.sp.vec("frequency").real
     h = b.sp.vec("v(outp)") - b.sp.vec("v(outn)")
+    b.out("gain_err_pct", (abs(h[at_frequency(f, F_GAIN)]) / 8 - 1) * 100)
+    # the virtual ground's DC common mode against vcm (second review, case 1)
+    v = b.operating_point(("xdut.xp", "xdut.xn", "vcm"))
+    b.out("vx_err_mv", ((v["xdut.xp"] + v["xdut.xn"]) / 2 - v["vcm"]) * 1e3)
     b.out("bw_khz", measure.bandwidth(f, h) / 1e3)
 
 
@@ -413,11 +412,15 @@ def bench_power():
     b.out("junction_na", measure.extreme(junctions, "max")[1])
 
 
-def cut_outputs():
-    """The top with the OTA's outputs cut for a differential loop probe."""
+def cut_outputs(choke=False):
+    """The top with the OTA's outputs cut for a differential loop probe; with
+    choke=True, coupled inductors in the two cuts can open the common mode alone."""
     text = open(TOP).read()
     for out, tag in (("outp", "pp"), ("outn", "pn")):
-        text, _ = netlist.cut_net(text, "blongm", out, ["xota"], tag)
+        text, _ = netlist.cut_net(text, "blongm", out, ["xota"], tag,
+                                  opener="l" if choke else None)
+    if choke:
+        text = netlist.add_lines(text, "blongm", ["kpo lpp lpn 1"])
     return text
 
 
@@ -461,6 +464,8 @@ def bench_pm():
               emf_wave="pulse(0 0.02 1u 50n 50n 4u 1)")
     code = b.trim()
     b.at_run_point()
+    b.save(("outp", "outn", "xdut.outp_ppa", "xdut.outn_pna",
+            "i(v.xdut.vpp)", "i(v.xdut.vpn)"))
     margins, latched = [], 0
     for setting in SETTINGS:
         for c in range(16):
@@ -539,46 +544,118 @@ def bench_fbb():
 INSTANCES = {"ota": "xdut.xota", "gmneg": "xdut.xgm", "cgmref": "xdut.xref", "rnet": "xdut.xr"}
 
 
+# ---- Loop bench --------------------------------------------------------------
+# Values that open a loop for AC and leave its operating point: the series inductor
+# is 6e14 Ohm at 0.1 Hz, the capacitor from the load side 1.6e-6 Ohm.
+OPEN_L = 1e15
+OPEN_C = 1e6
+F_LOOP = 0.1                     # start of every loop sweep
+
+
+class Cut:
+    """One loop of the stab bench: its block, how its gain is read, how it opens and
+    what opening it holds."""
+
+    def __init__(self, name, block, gain, opener, held):
+        self.name = name
+        self.block = block
+        self.gain = gain
+        self.opener = opener
+        self.held = held
+
+    def open(self, sp, opened=True):
+        for element, value in self.opener:
+            sp.cmd(f"alter {element}={value if opened else 0}")
+
+
+def probe_gain(b, inst, tag, na, nb, f_top):
+    """Loop gain at an internal probe (double injection), the probe alone exciting."""
+    b.sp.cmd("alter vdiff acmag=0")
+    runs = []
+    for vac, iac in ((1, 0), (0, 1)):
+        b.sp.cmd(f"alter @v.{inst}.v{tag}[acmag]={vac}")
+        b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]={iac}")
+        b.sp.cmd(f"ac dec 20 {F_LOOP} {f_top:g}")
+        runs.append((b.sp.vec(f"v({inst}.{na})"), b.sp.vec(f"v({inst}.{nb})"),
+                     b.sp.vec(f"i(v.{inst}.v{tag})")))
+    b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]=0")
+    f = b.sp.vec("frequency").real
+    return f, margin.double_injection(runs[0][0], runs[0][1], runs[1][2])
+
+
+def stab_cuts():
+    """The cells and top with every loop cut, the loops and the vectors they read."""
+    cells = signoff_cells()
+    cuts, vectors = [], []
+    for i, (name, sub, net, move, side, f_top) in enumerate(LOOPS):
+        tag, inst = f"l{i}", INSTANCES[sub]
+        cells, (na, nb) = netlist.cut_net(cells, sub, net, move, tag, side, opener="lc")
+        gain = (lambda b, inst=inst, tag=tag, na=na, nb=nb, f_top=f_top:
+                probe_gain(b, inst, tag, na, nb, f_top))
+        cuts.append(Cut(name, sub, gain, [(f"@l.{inst}.l{tag}[inductance]", OPEN_L),
+                                          (f"@c.{inst}.c{tag}[capacitance]", OPEN_C)],
+                        f"{net} held"))
+        vectors += [f"{inst}.{na}", f"{inst}.{nb}", f"i(v.{inst}.v{tag})"]
+
+    # The OTA's outputs are cut in common mode by a choke, so the differential
+    # main loop stays closed while the common mode is open.
+    cuts.append(Cut("output_cm", "ota",
+                    lambda b: loop_gain_dm(b, F_LOOP, 1e9, common=True),
+                    [("@l.xdut.lpp[inductance]", OPEN_L), ("@l.xdut.lpn[inductance]", OPEN_L)],
+                    "the outputs' common mode open"))
+    vectors += ["xdut.outp_ppa", "xdut.outn_pna", "outp", "outn",
+                "i(v.xdut.vpp)", "i(v.xdut.vpn)"]
+    return cells, cut_outputs(choke=True), cuts, vectors
+
+
 def bench_stab():
-    """Loop gain of every internal loop, each cut by a double-injection probe."""
+    """Loop gain of every internal loop and of the output common mode, each cut by a
+    double-injection probe, read Nyquist-wise with its open-loop right-half-plane poles."""
     if not LOOPS:
         raise MeasurementError("no internal loops are listed in blongm.bench.LOOPS")
-    cut = signoff_cells()
-    probes = []
-    for i, (name, sub, net, move, side, f_top) in enumerate(LOOPS):
-        cut, (a, b) = netlist.cut_net(cut, sub, net, move, f"l{i}", side)
-        probes.append((name, INSTANCES[sub], f"l{i}", a, b, f_top))
-    b = Bench("stab", top_text=cut_outputs(), cells_text=cut)
+    cells, top, cuts, vectors = stab_cuts()
+    blocks = {}
+    for cut in cuts:
+        blocks.setdefault(cut.block, []).append(cut)
+    b = Bench("stab", top_text=top, cells_text=cells)
     b.trim()
     b.at_run_point()
+    b.save(vectors)
+
+    # A loop's open-loop RHP poles P are those of the circuit with it opened, whose
+    # determinant is that with every loop of the block opened times 1 + L_k of each
+    # other loop, read in turn with the loop and the ones before it opened.
+    for block, members in blocks.items():
+        others = " and ".join(sorted(set(blocks) - {block})) or "no other block"
+        print(f"# P0 = 0 is taken for the circuit with every loop of {block} opened "
+              f"({', '.join(c.held for c in members)}): what still loops there is the "
+              "differential main loop, which the pm bench finds stable, and the loops of "
+              f"{others}, read here", flush=True)
+
     margins = []
-    b.sp.cmd("alter vdiff acmag=0")          # the probes alone excite the loops
     for setting in (0, 18):
         b.controls(setting, b.code)
-        for name, inst, tag, na, nb, f_top in probes:
-            runs = []
-            for vac, iac in ((1, 0), (0, 1)):
-                b.sp.cmd(f"alter @v.{inst}.v{tag}[acmag]={vac}")
-                b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]={iac}")
-                b.sp.cmd(f"ac dec 20 0.1 {f_top:g}")
-                runs.append((b.sp.vec(f"v({inst}.{na})"), b.sp.vec(f"v({inst}.{nb})"),
-                             b.sp.vec(f"i(v.{inst}.v{tag})")))
-            b.sp.cmd(f"alter @i.{inst}.i{tag}[acmag]=0")
-            f = b.sp.vec("frequency").real
-            loop = margin.double_injection(runs[0][0], runs[0][1], runs[1][2])
-            r = margin.phase_margin(f, loop, rhp_poles=0)
-            print(f"# loop {name} at {setting} dB: L(0) = {loop[0].real:.3g}, "
-                  f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
+        for cut in cuts:
+            chain = []
+            cut.open(b.sp)
+            for other in blocks[cut.block]:
+                if other is not cut:
+                    f, loop = other.gain(b)
+                    chain.append((f, loop))
+                    print(f"#   {setting} dB, {cut.name} open: {other.name} L(0) = "
+                          f"{loop[0].real:.3g}, ccw {margin.encirclements(f, loop)}",
+                          flush=True)
+                    other.open(b.sp)
+            for opened in blocks[cut.block]:
+                opened.open(b.sp, False)
+            rhp = margin.rhp_poles_opened(chain)
+
+            f, loop = cut.gain(b)
+            r = margin.phase_margin(f, loop, rhp_poles=rhp)
+            print(f"# loop {cut.name} at {setting} dB: L(0) = {loop[0].real:.3g}, "
+                  f"P = {rhp}, ccw {r['n_ccw']}, {r['pm_deg']:.1f} deg at "
+                  f"{r['f_c']:.4g} Hz", flush=True)
             margins.append(r["pm_deg"])
-        # Every internal loop is cut out of blocks that are stable on their own (the
-        # OTA holds its output common mode by its CMFB, the transconductor's common-mode
-        # conductance is positive), so no open-loop pole lies in the right half-plane; the
-        # main loop's rule, which infers one from L(0) < 0, does not apply here.
-        f, loop = loop_gain_dm(b, 0.1, 1e9, common=True)
-        r = margin.phase_margin(f, loop, rhp_poles=0)
-        print(f"# loop output common mode at {setting} dB: L(0) = {loop[0].real:.3g}, "
-              f"{r['pm_deg']:.1f} deg at {r['f_c']:.4g} Hz", flush=True)
-        margins.append(r["pm_deg"])
     b.out("loop_pm_min_deg", measure.extreme(margins, "min")[1])
 
 

@@ -110,3 +110,28 @@ def phase_margin(freq, loop, rhp_poles=None):
     pm = worst[0] if stable else -worst[0]
     return {"pm_deg": float(pm), "f_c": worst[1], "n_ccw": n, "rhp_poles": p,
             "stable": bool(stable)}
+
+
+def rhp_poles_opened(chain, base=0):
+    """Right-half-plane poles of the circuit with a loop opened, from the loops read
+    with it opened (nested return differences).
+
+    chain: (freq, loop) of each other loop of the block in turn, each read with the
+    loop and the ones before it in the chain opened, and base: the count of the
+    circuit with all of them opened. Each 1 + L_k is the ratio of the determinants
+    before and after loop k opens, so the count is base - sum(N_ccw(1 + L_k)).
+    """
+    if isinstance(base, bool) or not isinstance(base, int) or base < 0:
+        raise MeasurementError(f"margin: base count {base!r} is not a count")
+    turns = 0
+    for entry in chain:
+        try:
+            freq, loop = entry
+        except (TypeError, ValueError) as exc:
+            raise MeasurementError(f"margin: garbled chain entry {entry!r:.60}") from exc
+        turns += encirclements(freq, loop)
+    count = base - turns
+    if count < 0:
+        raise MeasurementError(f"margin: the nested loops give {count} right-half-plane "
+                               "poles, which no circuit has")
+    return count

@@ -108,7 +108,7 @@ def transistors(text, top_line):
 
 
 # ---- Loop-gain probe ---------------------------------------------------------
-def cut_net(text, subckt, net, move, tag, side="a"):
+def cut_net(text, subckt, net, move, tag, side="a", opener=None):
     """Copy of `text` with `net` of `subckt` cut for a loop-gain probe.
 
     `move` names the terminals that leave the net: an instance name (all its
@@ -123,10 +123,18 @@ def cut_net(text, subckt, net, move, tag, side="a"):
     the driving to the load side and a current source i<tag> into the load side,
     both AC 0, are added inside the subcircuit. The product's netlist is never
     changed. Returns the new text and the names of the two sides (a, b).
+
+    opener "lc" also puts an inductor l<tag> in series on the driving side and a
+    capacitor c<tag> from the load side to ground, and opener "l" the inductor
+    alone (two of them coupled make a common-mode choke). Both are written at 0, so
+    the circuit is unchanged until a bench raises them to open the loop for AC while
+    its operating point stays.
     """
     subckt, net = subckt.lower(), net.lower()
     if side not in ("a", "b"):
         raise MeasurementError("side must be a or b")
+    if opener not in (None, "l", "lc"):
+        raise MeasurementError(f"unknown loop opener {opener!r}")
     wanted, roles = {}, []
     for m in move:
         if m.startswith("@"):
@@ -147,8 +155,14 @@ def cut_net(text, subckt, net, move, tag, side="a"):
             out.append(line)
             continue
         if inside and words[0] == ".ends":
-            out.append(f"v{tag} {a} {b} dc 0 ac 0")
+            if opener:
+                out.append(f"l{tag} {a} {net}_{tag}l 0")
+                out.append(f"v{tag} {net}_{tag}l {b} dc 0 ac 0")
+            else:
+                out.append(f"v{tag} {a} {b} dc 0 ac 0")
             out.append(f"i{tag} 0 {b} dc 0 ac 0")
+            if opener == "lc":
+                out.append(f"c{tag} {b} 0 0")
             inside = False
         if inside and roles and words[0].startswith("x"):
             name, nets, model = instance(line)
@@ -196,3 +210,23 @@ def role_selector(text):
         raise MeasurementError(f"garbled terminal selector {text}")
     where = [tuple(c.split("=")) for c in m.group(2).split(",")] if m.group(2) else []
     return m.group(1), where
+
+
+def add_lines(text, subckt, lines):
+    """Copy of `text` with `lines` added at the end of `subckt`."""
+    out, current, done = [], None, False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            if current is not None:
+                raise MeasurementError(f"nested .subckt in {current}")
+            current = words[1] if len(words) > 1 else ""
+        elif words[:1] == [".ends"]:
+            if current == subckt.lower():
+                out += list(lines)
+                done = True
+            current = None
+        out.append(line)
+    if not done:
+        raise MeasurementError(f"no complete subcircuit {subckt}")
+    return "\n".join(out) + "\n"

@@ -1,10 +1,7 @@
 # ------------------------------------------------------------------------------
 # trim.py  Production trim of the negative transconductor
 # ------------------------------------------------------------------------------
-import hashlib
-import json
 import math
-import os
 
 from . import MeasurementError
 
@@ -91,56 +88,3 @@ def run(measure, codes=CODES, target=TARGET_18DB):
     check_repeat(table[0][1], measure(codes[0]))
     code, err = pick(table, target)
     return code, err, dict(table)
-
-
-# ---- Trim record -------------------------------------------------------------
-# Every run of a corner and sample trims the same die at the same 27 C and 0.6 V,
-# so the first run's sweep is kept and the others read it. The record is named by
-# the content of all that defines the die: the deck with its run-point lines taken
-# out, the netlists and the models with the seed. A run that reads a record measures
-# the held code again in its own image and must find the same gain (review R9).
-RUN_POINT_LINES = (".temp ", ".param vdd=")
-
-
-def die_text(header, *parts):
-    """The texts that define a run's die, the run-point lines taken out.
-
-    header: signoff's header (models, seed, switches): its first comment line and
-    its .temp and .param vdd lines name the run's point, which the trim overrides
-    with its own temperature and supply, so they are dropped. parts: the netlists
-    and the deck, each with its run-point supply already written as RUN."""
-    lines = header.splitlines()
-    if lines and lines[0].startswith("*"):
-        lines = lines[1:]
-    kept = [ln for ln in lines if not ln.strip().lower().startswith(RUN_POINT_LINES)]
-    return "\n".join(kept) + "\n" + "\n".join(parts)
-
-
-def record_name(text):
-    """File name of the trim record of a die text."""
-    return "trim_" + hashlib.sha256(text.encode()).hexdigest()[:32] + ".json"
-
-
-def write_record(path, table):
-    """Write a sweep {code: gain} as a record; the write is atomic (rename)."""
-    for c in CODES:
-        if c not in table:
-            raise TrimError(f"record misses code {c}")
-        _check_gain(c, table[c])
-    tmp = f"{path}.{os.getpid()}.tmp"
-    with open(tmp, "w") as fh:
-        json.dump({"table": {str(c): float(table[c]) for c in CODES}}, fh)
-    os.replace(tmp, path)
-
-
-def read_record(path):
-    """A record's sweep {code: gain}; a missing or garbled record raises TrimError."""
-    try:
-        with open(path) as fh:
-            data = json.load(fh)
-        raw = data["table"]
-        table = {int(c): g for c, g in raw.items()}
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
-        raise TrimError(f"trim record {path} is missing or garbled: {exc}") from exc
-    pick(table)                    # the same rules as a sweep: all codes once, in range
-    return table

@@ -121,3 +121,42 @@ def test_channel_selector_takes_drain_or_source():
     assert "x4 vss bias vb_ca vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1" in lines
     with pytest.raises(MeasurementError):          # a drain-only selector misses X4's source
         netlist.cut_net(text.replace("X2 vb bias", "X2 vx bias"), "amp", "vb", ["@d/g=bias"], "c")
+
+
+def test_opener_sits_in_the_cut_at_zero():
+    cut, sides = netlist.cut_net(CELLS, "top", "mid", ["x1"], "l0", opener="lc")
+    lines = cut.splitlines()
+    assert sides == ("mid_l0a", "mid")
+    for line in ("ll0 mid_l0a mid_l0l 0", "vl0 mid_l0l mid dc 0 ac 0", "il0 0 mid dc 0 ac 0",
+                 "cl0 mid 0 0"):
+        assert line in lines
+    assert lines.index("cl0 mid 0 0") == len(lines) - 2           # before .ends
+    # the inductor alone, here with the load side moved
+    cut, sides = netlist.cut_net(CELLS, "inv", "vb", ["xm1:4"], "q", side="b", opener="l")
+    assert sides == ("vb", "vb_qb")
+    assert "lq vb vb_ql 0" in cut and "vq vb_ql vb_qb dc 0 ac 0" in cut
+    assert "cq " not in cut
+    with pytest.raises(MeasurementError):
+        netlist.cut_net(CELLS, "top", "mid", ["x1"], "l0", opener="rc")
+
+
+def test_add_lines_goes_into_the_named_subcircuit():
+    text = netlist.add_lines(CELLS, "inv", ["kx la lb 1"])
+    lines = text.splitlines()
+    assert lines.index("kx la lb 1") == lines.index(".ends") - 1
+    assert lines.count("kx la lb 1") == 1
+    for bad in ("nosuch", "top x"):
+        with pytest.raises(MeasurementError):
+            netlist.add_lines(CELLS, bad, ["kx la lb 1"])
+    with pytest.raises(MeasurementError):
+        netlist.add_lines(CELLS.replace(".ends\n.subckt top", ".subckt top"), "top", ["k"])
+
+
+def test_output_choke_couples_the_two_cuts():
+    from blongm.bench import cut_outputs
+    text = cut_outputs(choke=True)
+    body = text[text.index(".subckt blongm"):]
+    body = body[:body.index(".ends")]
+    for line in ("lpp outp_ppa outp_ppl 0", "lpn outn_pna outn_pnl 0", "kpo lpp lpn 1"):
+        assert line in body.splitlines()
+    assert "lpp" not in cut_outputs()
