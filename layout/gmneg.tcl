@@ -13,45 +13,45 @@ set M2a        {140      1      20   pfet_01v8_lvt}
 set M2b        {140      1      20   pfet_01v8_lvt}
 set M3a        {280      1      40   pfet_01v8_lvt}
 set M3b        {280      1      40   pfet_01v8_lvt}
-set MT0        {120      2      16   pfet_01v8_lvt}
-set MT1        {60       2      8    pfet_01v8_lvt}
-set MT2        {120      2      16   pfet_01v8_lvt}
-set MT3        {240      2      32   pfet_01v8_lvt}
-set MRT        {30       2      4    pfet_01v8_lvt}
-set MWT        {30       2      4    pfet_01v8_lvt}
-set ML0a       {6.0      12     2    nfet_01v8_lvt}
-set ML0b       {6.0      12     2    nfet_01v8_lvt}
-set ML1a       {3.0      12     1    nfet_01v8_lvt}
-set ML1b       {3.0      12     1    nfet_01v8_lvt}
-set ML2a       {6.0      12     2    nfet_01v8_lvt}
-set ML2b       {6.0      12     2    nfet_01v8_lvt}
-set ML3a       {12.0     12     4    nfet_01v8_lvt}
-set ML3b       {12.0     12     4    nfet_01v8_lvt}
-set MRL        {3.0      12     1    nfet_01v8_lvt}
-set MN         {3.0      12     1    nfet_01v8_lvt}
+set MT0        {210      2      28   pfet_01v8_lvt}
+set MT1        {105      2      14   pfet_01v8_lvt}
+set MT2        {210      2      28   pfet_01v8_lvt}
+set MT3        {420      2      56   pfet_01v8_lvt}
+set MRT        {210      2      28   pfet_01v8_lvt}
+set MWT        {52.5     2      7    pfet_01v8_lvt}
+set ML0a       {12.0     6      2    nfet_01v8_lvt}
+set ML0b       {12.0     6      2    nfet_01v8_lvt}
+set ML1a       {6.0      6      1    nfet_01v8_lvt}
+set ML1b       {6.0      6      1    nfet_01v8_lvt}
+set ML2a       {12.0     6      2    nfet_01v8_lvt}
+set ML2b       {12.0     6      2    nfet_01v8_lvt}
+set ML3a       {24.0     6      4    nfet_01v8_lvt}
+set ML3b       {24.0     6      4    nfet_01v8_lvt}
+set MRL        {24.0     6      4    nfet_01v8_lvt}
+set MN         {6.0      6      1    nfet_01v8_lvt}
 set MS0t       {48       1      8    pfet_01v8_lvt}
 set MS1t       {24       1      4    pfet_01v8_lvt}
 set MS2t       {48       1      8    pfet_01v8_lvt}
 set MS3t       {96       1      16   pfet_01v8_lvt}
-set MSrt       {12       1      2    pfet_01v8_lvt}
+set MSrt       {48       1      8    pfet_01v8_lvt}
 set MSwt       {12       1      2    pfet_01v8_lvt}
-set MS0l       {4        0.35   4    nfet_01v8_lvt}
-set MS1l       {2        0.35   2    nfet_01v8_lvt}
-set MS2l       {4        0.35   4    nfet_01v8_lvt}
-set MS3l       {8        0.35   8    nfet_01v8_lvt}
-set MSrl       {1        0.35   1    nfet_01v8_lvt}
-set MSnl       {1        0.35   1    nfet_01v8_lvt}
-set MR         {70       1      10   pfet_01v8_lvt}
-set MRD        {27.5     1      4    nfet_01v8_lvt}
-set MRM        {27.5     1      4    nfet_01v8_lvt}
-set MRP        {16       2      1    pfet_01v8_lvt}
-set MRQ        {16       2      1    pfet_01v8_lvt}
+set MS0l       {32       0.35   32   nfet_01v8_lvt}
+set MS1l       {16       0.35   16   nfet_01v8_lvt}
+set MS2l       {32       0.35   32   nfet_01v8_lvt}
+set MS3l       {64       0.35   64   nfet_01v8_lvt}
+set MSrl       {32       0.35   32   nfet_01v8_lvt}
+set MSnl       {8        0.35   8    nfet_01v8_lvt}
+set MR         {280      1      40   pfet_01v8_lvt}
+set MRD        {110      1      16   nfet_01v8_lvt}
+set MRM        {110      1      16   nfet_01v8_lvt}
+set MRP        {64       2      4    pfet_01v8_lvt}
+set MRQ        {64       2      4    pfet_01v8_lvt}
 set MWD        {20       4      10   nfet_01v8_lvt}
 set MWS        {42       4      21   nfet_01v8_lvt}
 set MWM        {48       2      3    pfet_01v8_lvt}
 set MWC        {134.4    1      80   pfet_01v8_lvt}
-set MB         {112      8      112  pfet_01v8_lvt}
-set MD         {42       8      42   pfet_01v8_lvt}
+set MB         {122      8      122  pfet_01v8_lvt}
+set MD         {44       8      44   pfet_01v8_lvt}
 set MD0        {1        8      1    pfet_01v8_lvt}
 set MD1        {2        8      2    pfet_01v8_lvt}
 set MD2        {4        8      4    pfet_01v8_lvt}
@@ -62,32 +62,30 @@ set MI2p       {1        0.35   1    pfet_01v8_lvt}
 set MI2n       {0.5      0.35   1    nfet_01v8_lvt}
 set MI3p       {1        0.35   1    pfet_01v8_lvt}
 set MI3n       {0.5      0.35   1    nfet_01v8_lvt}
-set MD0n       {0.5      0.35   1    nfet_01v8_lvt}
-set MD0p       {0.42     0.5    1    pfet_01v8}
-set MD0u       {0.42     0.5    1    pfet_01v8}
+set MD0s       {1        0.35   1    pfet_01v8_lvt}
+set MD0d       {1        0.35   1    pfet_01v8_lvt}
 set MI0tp      {1        0.35   1    pfet_01v8_lvt}
 set MI0tn      {0.5      0.35   1    nfet_01v8_lvt}
-set MD1n       {0.5      0.35   1    nfet_01v8_lvt}
-set MD1p       {0.42     0.5    1    pfet_01v8}
-set MD1u       {0.42     0.5    1    pfet_01v8}
+set MD1s       {1        0.35   1    pfet_01v8_lvt}
+set MD1d       {1        0.35   1    pfet_01v8_lvt}
 set MI1tp      {1        0.35   1    pfet_01v8_lvt}
 set MI1tn      {0.5      0.35   1    nfet_01v8_lvt}
-set MD2n       {0.5      0.35   1    nfet_01v8_lvt}
-set MD2p       {0.42     0.5    1    pfet_01v8}
-set MD2u       {0.42     0.5    1    pfet_01v8}
+set MD2s       {1        0.35   1    pfet_01v8_lvt}
+set MD2d       {1        0.35   1    pfet_01v8_lvt}
 set MI2tp      {1        0.35   1    pfet_01v8_lvt}
 set MI2tn      {0.5      0.35   1    nfet_01v8_lvt}
-set MD3n       {0.5      0.35   1    nfet_01v8_lvt}
-set MD3p       {0.42     0.5    1    pfet_01v8}
-set MD3u       {0.42     0.5    1    pfet_01v8}
+set MD3s       {1        0.35   1    pfet_01v8_lvt}
+set MD3d       {1        0.35   1    pfet_01v8_lvt}
 set MI3tp      {1        0.35   1    pfet_01v8_lvt}
 set MI3tn      {0.5      0.35   1    nfet_01v8_lvt}
 set MKI        {4        1      1    nfet_01v8_lvt}
 set MKM        {4        1      1    nfet_01v8_lvt}
 set MKR        {0.42     1      1    nfet_01v8_lvt}
-set MKS        {0.42     12     1    nfet_01v8_lvt}
+set MKS        {0.86     6      1    nfet_01v8_lvt}
 set MKT        {1        1      1    nfet_01v8_lvt}
-set MKD        {15       2      2    pfet_01v8_lvt}
+set MKD        {30       2      4    pfet_01v8_lvt}
+set MKP        {8        1      1    pfet_01v8_lvt}
+set MKN        {1        1      1    nfet_01v8_lvt}
 # MIM capacitors  W (um)  L (um)
 set CKICK      {7.0      7.0}
 set CTAILKICK  {7.0      7.0}
@@ -209,7 +207,7 @@ proc row_span {l counts dummies {edge 0.65}} {
 
 # tails of the four cells and the replica and well-loop copies: each tail
 # a diffusion of its own on its source switch, in rows that mirror as ABBA
-# so that every tail centres on the array
+# so that every tail centres on the array; their n-well is vwell
 proc tails {} {
     global dummies row_width
     set table {T0 {MT0 cs0 ts0} T1 {MT1 cs1 ts1} T2 {MT2 cs2 ts2} T3 {MT3 cs3 ts3}
@@ -236,14 +234,14 @@ proc tails {} {
             set piece [list $source $source [lrepeat [dict get $mine $u] [list $drain vtail b]]]
             lappend instances [group XT$r.$u [model MT0] $w $l $piece $dummies]
         }
-        plan vdd tail$r outer p $instances {cs0 cs1 cs2 cs3 csr satsense ts0 ts1 ts2 ts3 tsr tsw}
+        plan vwell tail$r outer p $instances {cs0 cs1 cs2 cs3 csr satsense ts0 ts1 ts2 ts3 tsr tsw}
     }
 }
 
 # loads of the four cells with the replica load and the bias diode: a
 # diffusion a source switch, the halves of a pair side by side in it.
-# Dummies stand at the row ends only: a 12 um dummy finger costs more
-# area than the edge effect it removes from a 12 um finger.
+# Dummies stand at the row ends only: a 6 um dummy finger costs more
+# area than the edge effect it removes from a 6 um finger.
 proc loads {} {
     global dummies row_width
     lassign [finger $::ML0a] w l nf
@@ -323,8 +321,7 @@ proc replica {} {
         [alone MRP rpush rpush vdd $dummies] [alone MWM vwell rpush vdd $dummies]]
 }
 
-# n-well loop: sense mirror and clamp (its tail copy sits with the tails; the
-# clamp in the vdd n-well, so that no junction of its own is forward biased)
+# n-well loop: sense mirror and clamp (its tail copy sits with the tails)
 proc well_loop {} {
     global dummies row_width
     lassign [finger [size MWD]] w l nf
@@ -355,15 +352,14 @@ proc well_loop {} {
         lassign [fingers vss $list $start $dummies] c g s
         plan nmos sense$r outer n [list [list XW$r [model MWD] $w $l $c $g $s]]
     }
-    plan vdd clamp outer p [list [alone MWC vwell vwell vdd]]
+    plan vwell clamp outer p [list [alone MWC vwell vwell vdd]]
 }
 
-# DAC: mirror units in one array; the LSB shares its drain with a unit of
-# MD at the centre of the array
+# DAC: mirror units in one array, every gate on ib; the LSB opens the middle
+# row on its own drain
 proc dac {} {
     global dummies row_width
-    set table {B {ib ib b} D {vbl ib b} D1 {vbl dg1 b} D2 {vbl dg2 b} D3 {vbl dg3 b}
-               C {vbl dg0 b}}
+    set table {B {ib ib b} D {vbl ib b} D1 {du1 ib b} D2 {du2 ib b} D3 {du3 ib b}}
     lassign [finger [size MB]] w l nf
     foreach d {MD MD0 MD1 MD2 MD3} {
         lassign [finger [size $d]] wd ld
@@ -371,33 +367,25 @@ proc dac {} {
     }
     if {[lindex [finger [size MD0]] 2] != 1} { error "MD0 must be one unit" }
     set nb [lindex [finger [size MB]] 2]
-    set nd [expr {[lindex [finger [size MD]] 2] - 1}]
+    set nd [lindex [finger [size MD]] 2]
+    if {$nb % 2 || $nd % 2} { error "MB and MD need even unit counts" }
     set sequence [spread [list B [expr {$nb/2}] D [expr {$nd/2}] \
         D1 [even MD1] D2 [even MD2] D3 [even MD3]]]
-    set middle [expr {[llength $sequence] / 2}]
-    set sequence [linsert $sequence $middle C]
     set total [llength $sequence]
     set per_row [expr {int(($row_width - 0.65) / ($l + 0.29)) - 2*$dummies - 1}]
     set array_rows [expr {max(1, int(ceil(2.0 * $total / $per_row)))}]
-    # an odd count of rows keeps the LSB unit at the centre of the middle row
+    # an odd count of rows keeps the LSB unit in the middle row
     if {$array_rows % 2 == 0} { incr array_rows }
     set done 0
     for {set r 0} {$r < $array_rows} {incr r} {
         set n [expr {($total * ($r + 1)) / $array_rows - $done}]
         set list {}
         foreach u [lrange $sequence $done [expr {$done + $n - 1}]] {
-            if {$u eq "C"} {
-                lappend list {vbl dg0 b} {vbl ib b}
-            } else {
-                lassign [dict get $table $u] drain gate side
-                lappend list [list $drain $gate $side] [list $drain $gate $side]
-            }
+            lassign [dict get $table $u] drain gate side
+            lappend list [list $drain $gate $side] [list $drain $gate $side]
         }
         set start vdd
-        if {$r == $array_rows / 2} {
-            if {$nb % 2} { set list [linsert $list 0 {ib ib b}]; set start ib }
-            if {$nd % 2} { lappend list {vbl ib b} }
-        }
+        if {$r == $array_rows / 2} { set list [linsert $list 0 {du0 ib b}]; set start du0 }
         incr done $n
         lassign [fingers vdd $list $start $dummies] c g s
         plan vdd dac$r outer p [list [list XA$r [model MB] $w $l $c $g $s]]
@@ -416,9 +404,8 @@ proc switches {} {
     plan nmos gain_n outer n $n
     set p {}; set n {}
     foreach k {0 1 2 3} {
-        lappend n [alone MD${k}n  ib    t$k   dg$k]
-        lappend p [alone MD${k}p  dg$k  t${k}b ib]
-        lappend p [alone MD${k}u  dg$k  t$k   vdd]
+        lappend p [alone MD${k}s  vbl   t${k}b du$k]
+        lappend p [alone MD${k}d  vss   t$k   du$k]
         lappend p [alone MI${k}tp t${k}b t$k  vdd]
         lappend n [alone MI${k}tn t${k}b t$k  vss]
     }
@@ -473,10 +460,10 @@ proc source_switches {} {
 
 # start-up kick
 proc kick {} {
-    plan nmos kick_n outer n [list [alone MKI ib kick vss] [alone MKM tailsink vbl vss] \
+    plan nmos kick_n outer n [list [alone MKI ib kick vss] [alone MKM tailsink kn vss] \
         [alone MKR tailkick tailon vss] [alone MKS kick vbl vss] \
-        [alone MKT vtail tailkick tailsink]]
-    plan vdd kick_p outer p [list [alone MKD tailon vtail vdd]]
+        [alone MKT vtail tailkick tailsink] [alone MKN kn kn vss]]
+    plan vdd kick_p outer p [list [alone MKD tailon vtail vdd] [alone MKP kn ib vdd]]
     set caps {}
     foreach {c top bottom} {CKICK kick vdd CTAILKICK tailkick vdd CTAILON tailon vss} {
         lassign [size $c] w l
@@ -612,8 +599,8 @@ kick
 # deep n-well: {p BULK 1}.
 set order {
     nmos  {p vss   0}  {trim_n gain_n kick_c kick_n sense* mirror switch_n load*}
-    vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica}
-    vdd   {n vdd   0}  {clamp tail* switch_p push kick_p dac* gain_p trim_p}
+    vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica clamp tail*}
+    vdd   {n vdd   0}  {switch_p push kick_p dac* gain_p trim_p}
 }
 foreach entry $plan { dict set strips [lindex $entry 1] $entry }
 if {[dict size $strips] != [llength $plan]} { error "strip keys repeat" }

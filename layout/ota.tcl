@@ -16,7 +16,7 @@ set MB1              {48       1.00     3}
 set MB2              {16       1.00     1}
 set MCN              {160      1.00     8}
 set MND              {10       2.00     1}
-set MNS              {6        2.00     1}
+set MNS              {5.4      2.00     1}
 set MNP              {30       2.00     3}
 set MHR              {9.375    0.50     1}
 set MPR              {72       2.00     3}

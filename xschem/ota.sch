@@ -135,7 +135,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} -20 340 0 0 {name=l43 lab=nd}
 C {lab_pin.sym} 20 340 0 1 {name=l44 lab=vss}
 T {NMOS reference diode for the sinks MNS and MNP; L = 2 for output resistance.} 90 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MNS W=6 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MNS W=5.4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,8 +144,8 @@ C {lab_pin.sym} 1420 310 0 1 {name=l45 lab=vh}
 C {lab_pin.sym} 1420 370 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1380 340 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 1420 340 0 1 {name=l48 lab=vss}
-T {Sinks 60 nA from vh (W = 6): the header loop's reference current. It is 5% above 57 nA} 1490 300 0 0 0.2 0.2 {}
-T {to hold gm at ss_cold with the bulk biases sized for ss_cold_rlow.} 1490 314 0 0 0.2 0.2 {}
+T {Sinks 54 nA from vh (W = 5.4): the header loop's reference current, 10% below the} 1490 300 0 0 0.2 0.2 {}
+T {60 nA that railed vh at ss_cold_rlow (46 mV): vh 89 mV there; W 4.8 cut bw at ss_cold to 98 kHz.} 1490 314 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=MHR W=9.375 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

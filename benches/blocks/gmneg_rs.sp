@@ -128,6 +128,17 @@ echo "mirror_vds_mv = $&mirror_vds"
 echo "others_margin_mv = $&others_margin"
 echo "clamp_forward_mv = $&clamp_fwd"
 echo "well_forward_mv = $&well_fwd"
+let vtail_rail = v(xdut.vtail)*1e3
+if (v(vdd) - v(xdut.vtail))*1e3 < vtail_rail
+  let vtail_rail = (v(vdd) - v(xdut.vtail))*1e3
+end
+echo "vtail_rail_mv = $&vtail_rail"
+* the well's rails: vdd above, and 0.3 V of forward bias on the pairs below
+let vwell_rail = clamp_fwd
+if (0.3 - (v(xdut.cs3) - v(xdut.vwell)))*1e3 < vwell_rail
+  let vwell_rail = (0.3 - (v(xdut.cs3) - v(xdut.vwell)))*1e3
+end
+echo "vwell_rail_mv = $&vwell_rail"
 let ut      = 1.380649e-23*($tnow + 273.15)/1.602177e-19
 let ib_gm   = abs(@m.xref.xmn6.msky130_fd_pr__nfet_01v8_lvt[id])
 let i_unit  = abs(@m.xdut.xm3a.msky130_fd_pr__pfet_01v8_lvt[id])/4

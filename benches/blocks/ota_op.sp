@@ -10,9 +10,9 @@ btemp  ut4   0     v=4*8.617333e-5*(temper+273.15)
 
 *---- Common-mode reference ---------------------------------------------------
 * cgmref's replica inverter, diode-connected, bulks at the rails: vcm.
-xrn    vcm   vcm   0     0     sky130_fd_pr__nfet_01v8_lvt  L=1 W=20   nf=1
+xrn    vcm   vcm   0     0     sky130_fd_pr__nfet_01v8_lvt  L=1 W=160  nf=8
 + ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W'
-xrp    vcm   vcm   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  L=2 W=19   nf=1
+xrp    vcm   vcm   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  L=2 W=152  nf=8
 + ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W'
 evcm   vcmb  0     vcm   0     1
 
@@ -221,6 +221,18 @@ echo "fbb_p_mv = $&fbb_p_mv"
 echo "ut4_mv = $&ut4_mv"
 echo "vds_margin_mv = $&vds_margin_mv"
 echo "kick_shift_mv = $&kick_shift_mv"
+
+*---- Control nodes against the rails -----------------------------------------
+let vh_rail_mv = n12*1e3
+if (n5 - n12)*1e3 < vh_rail_mv
+  let vh_rail_mv = (n5 - n12)*1e3
+end
+let vf_rail_mv = n11*1e3
+if (n5 - n11)*1e3 < vf_rail_mv
+  let vf_rail_mv = (n5 - n11)*1e3
+end
+echo "vh_rail_mv = $&vh_rail_mv"
+echo "vf_rail_mv = $&vf_rail_mv"
 let x = n8
 echo "# xdut.vbn $&x V"
 let x = n9
