@@ -37,8 +37,9 @@ def poly_ratio(temp):
 
 # ---- Block decks -------------------------------------------------------------
 # Each block deck holds the reference and the blocks that it feeds, with every port
-# held at the reference's vcm (buffered); the output of the reference that a deck
-# does not use sits near vdd - 0.3 V, as the PMOS diode that it feeds would hold it.
+# held at the reference's vcm (buffered) and the virtual-ground ports at the DC level
+# they take in the amplifier at the same point; the output of the reference that a
+# deck does not use sits near vdd - 0.3 V, as the PMOS diode that it feeds would hold it.
 COMMON = """
 vdd    vdd  0 {vdd}
 vg0    g0 0 0
@@ -124,10 +125,14 @@ class BlockDeck:
         for i in range(4):
             self.sp.alter(f"vt{i}", ((code >> i) & 1) * vdd)
 
-    def point(self, temp, vdd):
+    def point(self, temp, vdd, vx=0.0):
         sp = self.sp
         sp.temp(temp)
         sp.alter("vdd", vdd)
+        # the transconductor's g_n at ss follows its inputs' DC level by several % a
+        # mV, so both blocks see the virtual ground where the amplifier holds it
+        for src in (("vbgp", "vbgn") if self.kind == "gmneg" else ("vbxp", "vbxn")):
+            sp.cmd(f"alter {src} dc={vx!r}")
         if self.kind == "gmneg":
             gn = {}
             for code in CODES:
@@ -189,19 +194,25 @@ def block_main(kind, out, points):
     deck = BlockDeck(kind, os.path.dirname(os.path.abspath(out)))
     result = []
     for point in points:
-        temp, vdd = (float(x) for x in point.split(":"))
-        result.append({"temp": temp, "vdd": vdd, **deck.point(temp, vdd)})
+        fields = point.split(":")
+        if len(fields) != 3:
+            raise MeasurementError(f"block point {point!r} is not T:V:VX")
+        temp, vdd, vx = (float(x) for x in fields)
+        if not all(np.isfinite((temp, vdd, vx))) or abs(vx) > 0.1:
+            raise MeasurementError(f"block point {point!r} is out of range")
+        result.append({"temp": temp, "vdd": vdd, **deck.point(temp, vdd, vx)})
     with open(out, "w") as fh:
         json.dump(result, fh)
 
 
-def block_runs(workdir, points):
-    """Both block decks in their own ngspice processes; {(temp, vdd): values}."""
+def block_runs(workdir, points, levels):
+    """Both block decks in their own ngspice processes, the virtual ground at
+    levels[(temp, vdd)] against vcm; {(temp, vdd): values}."""
     merged = {}
     for kind in DECKS:
         out = os.path.join(workdir, f"block_{kind}.json")
         run = subprocess.run([sys.executable, "-m", "blongm.model", "block", kind, out,
-                              *(f"{t!r}:{v!r}" for t, v in points)],
+                              *(f"{t!r}:{v!r}:{float(levels[(t, v)])!r}" for t, v in points)],
                              cwd=ROOT, capture_output=True, text=True)
         if run.returncode != 0:
             raise MeasurementError(f"block runs of {kind} failed:\n{run.stdout}{run.stderr}")
@@ -329,10 +340,21 @@ def bench_model():
     b.controls(18, code_tr)
     gain_tr = b.gain_1k()
 
-    # blocks: the trim point, then the run's supply at three temperatures
+    # blocks: the trim point, then the run's supply at three temperatures, each with
+    # the virtual ground's DC level that the amplifier gives at the trimmed code
     points = [(TRIM_TEMP, TRIM_VDD)] + [(t, b.vdd) for t in BLOCK_TEMPS]
     points = list(dict.fromkeys(points))
-    blocks = block_runs(b.dir, points)
+    levels = {}
+    for t, v in points:
+        b.sp.temp(t)
+        b.supply(v)
+        b.controls(18, code_tr)
+        b.sp.cmd("op")
+        nodes = {n: b.sp.vec(n).real[0] for n in ("xdut.xp", "xdut.xn", "vcm")}
+        levels[(t, v)] = float((nodes["xdut.xp"] + nodes["xdut.xn"]) / 2 - nodes["vcm"])
+        print(f"# virtual ground at {t:g} C, {v:g} V: {levels[(t, v)] * 1e3:+.2f} mV "
+              "against vcm", flush=True)
+    blocks = block_runs(b.dir, points, levels)
     for (t, v), p in blocks.items():
         print(f"# block run {t:g} C, {v:g} V: gm {p['gm'] * 1e6:.2f} uS, A0 {p['a0']:.1f}, "
               f"go {p['go'] * 1e6:.3f} uS, g_n(8) {p['gn'][8] * 1e6:.3f} uS, "
@@ -373,7 +395,7 @@ def bench_model():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and not (argv[0] == "block" and len(argv) >= 4):
-        print("usage: python3 -m blongm.model [block KIND OUT T:V ...]", file=sys.stderr)
+        print("usage: python3 -m blongm.model [block KIND OUT T:V:VX ...]", file=sys.stderr)
         return 2
     if argv:
         return guarded(block_main, argv[1], argv[2], argv[3:])

@@ -120,3 +120,27 @@ def test_model_gn_follows_rs_between_points(tmp_path):
         r = model.poly_ratio(t)
         want = 800e3 * r / (98e3 * r + 2e3)
         assert gains[(t, "run", 8)] == pytest.approx(want, rel=3e-3)
+
+
+# ---- Block points ----------------------------------------------------------------
+@pytest.mark.parametrize("point", ["27:0.6", "27:0.6:x", "27:0.6:0.2", "nan:0.6:0", ""])
+def test_block_main_rejects_garbled_points(tmp_path, point, monkeypatch):
+    monkeypatch.setattr(model, "BlockDeck", lambda kind, workdir: None)
+    with pytest.raises((MeasurementError, ValueError)):
+        model.block_main("gmneg", str(tmp_path / "out.json"), [point])
+
+
+def test_block_main_passes_the_virtual_ground(tmp_path, monkeypatch):
+    seen = []
+
+    class Deck:
+        def __init__(self, kind, workdir):
+            pass
+
+        def point(self, temp, vdd, vx):
+            seen.append((temp, vdd, vx))
+            return {"gn": {}}
+
+    monkeypatch.setattr(model, "BlockDeck", Deck)
+    model.block_main("gmneg", str(tmp_path / "out.json"), ["0:0.55:0.005", "70:0.65:-0.002"])
+    assert seen == [(0.0, 0.55, 0.005), (70.0, 0.65, -0.002)]
