@@ -250,7 +250,7 @@ Table 6. Area of each block
 | block | area | basis |
 |---|---|---|
 | ota | 174.5 x 233.6 um (40,760 um2) | drawn (layout/ota.tcl) |
-| gmneg | 107.7 x 473.5 um (50,970 um2) | drawn (layout/gmneg.tcl) |
+| gmneg | 122.9 x 514.7 um (63,240 um2) | drawn (layout/gmneg.tcl) |
 | cgmref | 7,360 um2 of devices (320 resistor, 2,600 MIM) | schematic, not drawn |
 | rnet | 8,780 um2 of devices (8,590 resistor) | schematic, not drawn |
 | cfb | 240 um2 of MIM | schematic, not drawn |
@@ -269,13 +269,14 @@ Table 7. Changes from the published design
 |---|---|
 | 0.6 V supply instead of 0.36 to 0.4 V | SKY130's thresholds; the inverter OTA needs gm >= 55 uS at ss, 0.55 V, 0 C |
 | A PMOS tail under each transconductor cell, driven by a replica loop, and the pair's n-well set by a second loop | the published cell sets its input DC by the pair's V_GS, which moves with process and temperature; the tail holds the virtual ground at vcm (within 2.6 mV) and the pair's current at every corner |
+| The cells' tails in the pairs' driven n-well, the replica loop at four units of current | a pair whose drain and gate both sit at vcm cannot keep its tail saturated from ss, 0 C to ff, 70 C at 0.55 V; with the tails in the same well the replica holds the current where the tails run in triode, and the four units halve the replica's mismatch |
 | Cells switched at their tails' and loads' sources, gates held on vtail and vbl | gate-switched cells settled over hundreds of microseconds |
 | Three-branch constant-gm reference with R_S in the K device's source | the textbook two-device loop gave gm R_S 0.88 at tt and I_B followed the supply; R_S between the gm device's gate and drain (an earlier revision) raised I_B 2.1 times at ff_hot. gm R_S is now 1.33 to 1.36 against ln 4 = 1.386 |
 | Native thick-oxide (nfet_03v3_nvt) gain switches with a T switch holding off branches at vcm | low on-resistance at V_GS = vdd - vcm, and no off-branch leak into the virtual ground |
 | Inverters between a header set by a replica loop and a CMFB footer, Miller-compensated | the bulk-driven common-mode control of the published OTA could not reach gm >= 55 uS at ss_cold within the power limit |
 | Output common mode sensed through two 2 MOhm res_high_po | a transistor sense pair rectified the swing (THD -31.6 dB at ff_hot) |
 | C_F 0.25 pF (1 pF in the first revision) | the OTA's own C_gd (0.9 to 1.2 pF) and the drawn wiring lie across it |
-| 4-bit current trim of every cell and a calibration search in logic | the published circuit was calibrated by an external resistor |
+| 4-bit current trim of every cell, its bits' current steered with their gates held on the bias, and a calibration search in logic | the published circuit was calibrated by an external resistor; gate-switched bits took 250 to 650 us to settle after a code change |
 
 The figures in the reasons come from the runs recorded in doc/failures.md (schematic unless
 marked there) and, for the virtual ground, from the sign-off run (extracted core). The

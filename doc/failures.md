@@ -470,3 +470,143 @@ with the OTA and the transconductor extracted, as each item says.
     back: the sign-off starts its runs in the order of the limits' rows. `.ci/run` on a
     clean clone with an empty HOME: 27 min 24 s, of which signoff/blongm.toml 21.5 min of
     rows and 3.2 min of planted faults.
+
+## 13 Authority at the slow end
+
+Figures come from the transconductor's block bench gmneg_rs (`signoff sim
+benches/blocks/gmneg.toml gmneg_rs`, schematic, on cgmref's own I_B and vcm), from
+`signoff sim signoff/blongm.toml BENCH` on the whole amplifier with the OTA and the
+transconductor extracted, and from the sign-off run of this revision, as each item says.
+eps is 1 - g_n/(G1 + G2) at code 8; its move from the value at 27 C and 0.6 V of the same
+corner is what the trim cannot take out (the gain moves by about -S times it).
+
+1. **At ss, 0 C, 0.55 V every loop stood at its rail** (review R25). With the tails on vdd,
+   the pair needs 288 mV of V_SG at ss_cold_rlow with its well at 266 mV of forward bias,
+   so the tails keep 32 mV of V_SD and the well has no range left. At the fast end the same
+   pair has 90 mV of V_SD at 70 C and 0.55 V with the well 20 mV from vdd. Three structures
+   were compared on gmneg_rs before one was built (Table 13.1): the pair at half its L
+   (A1, W/L twice), the pair at half its L and twice its W (A2, four times the W/L), and the
+   tails moved into the pair's driven n-well with the loads at 6/6 (T1, the structure of
+   section 12 item 1).
+
+   Table 13.1. Move of eps from 27 C, 0.6 V, and pair and tail V_SD at 0.55 V
+
+   | structure | ss_cold_rlow, 0 C | ss_cold, 0 C | tt, 0 C / 70 C | ff_hot_rhigh, 70 C | pair V_SD at ff_hot_rhigh, 70 C | tail V_SD at ss_cold_rlow, 0 C |
+   |---|---|---|---|---|---|---|
+   | tails on vdd (the design before) | +13.9% | +7.3% | +3.4 / +0.3% | +6.7% | 90 mV | 32 mV |
+   | A1: pair L 0.5 | +7.6% | +3.3% | -0.8 / +11.5% | +69.5% | 40 mV | 57 mV |
+   | A2: pair L 0.5, W twice | +6.7% | +2.6% | -1.8 / +19.3% | +132% | 26 mV | 68 mV |
+   | T1: tails in the pair's n-well (clamp on vdd) | -1.9% | -1.0% | +0.7 / -0.04% | +4.1% | 90 mV | 29 mV |
+
+   Cause: the pair's V_SD equals its V_SG, and over 0 to 70 C its V_SG moves about 150 mV
+   while vdd - vcm stays near 0.3 V. A wider or shorter pair moves the whole window toward
+   the slow end and leaves the pair in triode at 70 C. With the tails in the same well, the
+   well's forward bias at ss strengthens the tails as much as the pair and its reverse bias
+   at 70 C weakens both, so the replica keeps the current where the tails are in triode.
+   Kept: T1. The tails still run at 20 to 30 mV of V_SD at ss, 0 C, 0.55 V and the well
+   still reaches its clamp there, so the authority targets of revision 4 are not met by
+   headroom; the replica holds the current instead (items 6 and 8).
+2. **Tails at L 1 compressed the trim at ff.** With every tail, the replica tail and the
+   well copy at L 1 (same W, half the gate area on vtail for start-up), the trim step at
+   ff_hot fell to 1.43% (gmneg_lsb, schematic; limit 1.8 to 2.0%) and eps at tt, 70 C moved
+   -2.8% against -1.7%. Not kept; the tails stay at L 2.
+3. **The replica at four units first moved g_n with the supply.** MRT, MR, MRD, MRM, MRP,
+   MRQ and MRL at four times the width (four times the current and area, item 9) made
+   unit_over_ib swing from 0.36 to 0.43 between 0.55 and 0.65 V (gmneg_rs, ss_cold_rlow,
+   27 C). Cause: the always-on source switches MSrl and MSrt kept their one-unit width, so
+   MRL sank 157 nA against 4 x 61 nA through a 0.35 um switch in weak inversion. Fix: the
+   switches scaled with their devices (MSrl W 4, MSrt W 48).
+4. **A switch's threshold spread reached the replica's target** (review R33). MN's always-on
+   source switch MSnl (W 1, L 0.35) drops 9.5 mV at ss, 0 C, 0.55 V, and a +19 mV threshold
+   draw raises that to 15.4 mV; MRL then copies MN with 6 mV less degeneration and g_n
+   rises 16% (the reviewer's mismatch sample, +5.54% after trim at ss_cold_rlow, 0 C,
+   0.55 V). Fix: every load and sink source switch at eight times its width (MS0l to MS3l,
+   MSrl, MSnl), so each drops about 1 mV there.
+5. **A trim code change took 250 to 650 us to settle** (review R32; trimstep bench at tt
+   and ss_cold: 250.2 us for 7 to 8, 649.4 us for 8 to 7 with the gain swinging +14%).
+   Cause: each DAC bit was switched at its gate, a W 8/L 8 gate moving between vdd and ib
+   through 0.5/0.35 and 0.42/0.5 switches. Fix: every bit's gate stays on ib, and two lvt
+   PMOS switches (W 1, L 0.35) steer its current to vbl or dump it to vss. trimstep on the
+   extracted core: 13.7 us at tt and 13.3 us at ss_cold_rlow, the bench's shortest answer
+   being 12.5 us. The base MD went to 44 units and MB to 122 so that the step stays within
+   1.8 to 2.0% (gmneg_lsb, schematic: 1.83 to 1.94% at the five corners).
+6. **The OTA's header gate railed at ss_cold_rlow** (46 mV; R25). Cause: its target
+   current rises with 1/R_S while the inverters at ss, 0 C, 0.55 V cannot carry it. Attempts
+   on the whole amplifier (extracted core): the target sink MNS 6 to 4.8 (-20%) held vh at
+   140 mV there but cut the band edge at ss_cold to 97.9 kHz (row bw_18db, 100 kHz, met
+   before); 5.1 gave 99.7 kHz. Kept: MNS 5.4 (-10%), band edge 101.7 kHz at ss_cold and vh
+   89 mV at ss_cold_rlow. ota_s on the extracted OTA stays within 0.45 (item 10).
+7. **vcm crept for 50 us at ss** (startup bench: vcm last within 2% at 48.2 us at ss_cold).
+   Cause: the vcm inverter carries a few nA at ss, 0 C and drives about 2.5 pF of gates
+   (the header replica, the CMFB pair and the replica pair). Fix: the inverter at eight
+   times its width, same ratio (160/1 and 152/2): vcm within 2% by 23 to 26 us at ss.
+8. **Start-up stays above 50 us at ss.** Attempts, each on the startup bench with the
+   extracted core, at tt / ss_cold / ss_cold_rlow:
+   - T1 with items 3 and 7 and the header target at -20%: 48.9 / 57.4 / 59.0 us (the
+     design before: 32.1 / 77.4 / 112.6 us); vwell and vtail settle last at tt;
+   - the n-well loop at twice its current (MWT, MWD, MWS, MWM) with the tail kick's switch
+     MKT at W 4: 36.3 / 55.0 / 57.9 us; vtail then overshoots its final by about 100 mV at
+     ss_cold_rlow and the output common mode rings;
+   - MKT back at W 1, the kick's sink MKM at W 4, and cgmref's start-up pull-up MS2 at L 5
+     instead of L 20: 35.3 / 55.4 / 57.4 us, but the start-up path stayed on at ff, the
+     trim picked code 1 at ff_hot and ran out of range at ff_hot_rhigh; MS2 back at L 20;
+   - the tail kick sinking from kn, a node set by ib (MKP, MKN), instead of from vbl, so
+     that vtail can fall before the loads come up: 35.4 / 52.9 / 56.1 us, kept;
+   - the header target at -10% (item 6) and the source switches of item 4: 35.4 / 54.0 /
+     69.6 us at -10% and 35.5 / 53.7 / 56.8 us at -15%, vh settling last at ss_cold_rlow;
+   - on a copy with the extracted transconductor's node capacitances added to its
+     schematic: the loads at L 3 (a quarter of vbl's gate area) took 11 us off at ss but put
+     xp 14 mV above vcm at ss_cold_rlow (row review_vx_cm, 10 mV); the replica at eight
+     units was 13 us slower; a stronger kick made no difference. None kept.
+
+   Cause, traced on the ss_cold_rlow waveforms: a serial chain. The reference is up 19 us
+   after the start of the ramp; vbl then needs about 12 us, because the loads' 650 um2 of
+   gate hang on the 1 I_u of the DAC; vtail falls only once vbl is up and overshoots, the
+   n-well loop following it; the OTA's CMFB and header settle last, 8 to 11 us after the
+   transconductor, and vh's final approach is slow where MNS leaves saturation. The sign-off
+   run's figures are in item 13; the row stays in signoff/pending.
+9. **Seven weak-inversion ratios set g_n** (R26). Kept: the replica loop (MRT, MR, MRD,
+   MRM, MRP, MRQ, MRL) at four units of current and area, so its mirror poles stay put and
+   its area terms halve (+0.32 uW at tt). `make mismatch` (50 samples, tt, extracted,
+   doc/mismatch.md run A4): sigma of the untrimmed gain 1.58% (2.45% before), mean +0.36%,
+   samples -3.00 to +4.24% against a reach of -4.26 to +4.00% at tt. Every sample lies
+   inside the reach, the highest by 0.02%, not by half a step, and sigma is above the 0.9%
+   that the present step asks for. Not met; see item 13.
+10. **ota_s with the lower header target** (ota.toml, extracted): the target at -20% gave
+    0.433 at ss_cold_rlow on the schematic against 0.45; at -10% see item 13.
+11. **The gain depends on the source common mode** (R30, R31; cm bench, extracted core).
+    At ss_cold_rlow the source 25 mV above vcm gives -10.0% after trim (-1.79% at vcm),
+    and 25 mV below puts the CMFB footer gate 13.5 mV from vdd with the output common mode
+    66 mV high; at tt the worst is -1.30%. Cause: the tails at ss run at 20 to 30 mV of V_SD,
+    and a rise of xp's common mode takes that from them. The fix that was designed, not
+    built: a loop on xp + xn against vcm that drives the loads' gates apart from vbl, so
+    the loads take the source's offset current and the pair keeps its V_SG. The rows
+    gain_err_cm and cm_vf_rail stay in signoff/pending.
+12. **Benches read one another's trim records, the stab bench assumed away right-half-plane
+    poles, and the function row at ff_hot_rhigh had an untraced cause** (R27 to R29).
+    - The records of section 12 item 4 were taken out: a run's trim code came from
+      whichever run of its die came first, and the records outlived the runs. Each run now
+      sweeps its own die in its own image (about 38 s of CPU more per ac point at tt).
+      Two savings leave every figure unchanged: the ac bench takes its 1 kHz gain, its
+      operating point and its band from one sweep (3 s a run), and the pm bench keeps only
+      the vectors it reads (392 to 375 s at tt, same margins and loop files).
+    - The stab bench now opens each loop for AC (a 1e15 H series inductor with 1e6 F from
+      the load side, or a common-mode choke at the OTA's outputs), reads the other loops of
+      its block in turn, and counts P = P0 - sum of N_ccw(1 + L_k) before it reads the loop
+      Nyquist-wise. Rerun at tt on the tails-in-well design of section 12 item 1, the
+      replica loop reads +53.1 deg at 0 dB and +59.5 deg at 18 dB with P = 2 (with the
+      replica loop open, the well loop has L(0) = 40 and crosses -180 deg near 10 kHz at
+      |L| = 2.7), where the old bench read -59.5 deg. The same rerun found that the 18 dB
+      internal loops were read with the source EMF still exciting; each probe now switches
+      it off first (cmfb 57.4 to 57.3 deg, the row's minimum unchanged).
+    - The function row's -3.84% at 0 dB at ff_hot_rhigh was split by runs of its own: at
+      70 C and 0.55 V the 0 dB gain at 1 kHz is already 3.25% low (the ac rows measure
+      18 dB only), because 0.92 G_F stays uncancelled at the virtual ground against an OTA
+      gain of 27 (the three switched-off cells add 0.37 G_F, their common sources floating
+      20 mV above the virtual ground; the off gain switches 0.35 G_F; the on cell loses
+      8%), while one trim code moves the 0 dB gain by only 0.13%. The band edge costs 0.59
+      to 0.62% at 10 kHz at every setting, and at 18 dB the 287 mVpp tone loses 0.71% more
+      to compression at the crest (R18). The windows, the logic, the ramp, the time step
+      and the tone estimator account for 0.01% or less. The fix belongs to the fast end:
+      cells and gain switches that are off at ff and 70 C, with the band edge and crest
+      headroom.

@@ -41,6 +41,9 @@ Table 1. Runs
 | E | `signoff sim benches/blocks/cgmref.toml cgmref_op --corner tt --samples 300 -j 3` | schematic | 300 |
 | F | `signoff sim benches/blocks/cgmref.toml cgmref_op cgmref_startup --samples 0 -j 3` (five corners) | schematic | 0 |
 | G | `signoff sim signoff/blongm.toml power --corner tt` and `startup --corner ss_cold`, `--samples 0` | ota and gmneg extracted | 0 |
+| A4 | `make mismatch` on the design of Section 7 (tails in the pairs' n-well, replica at four units, source switches eight times wider) | ota and gmneg extracted | 50 |
+| D2 | `signoff sim benches/mismatch.toml mm_reach --samples 0 -j 5` on the design of Section 7 (five corners) | ota and gmneg extracted | 0 |
+| B2 | `make mismatch-split` on the design of Section 7 | schematic | 50 |
 
 Runs A to D were made with the cgmref that preceded the change of Section 5.1, and runs A2 and
 G after it. Run A3 is of the present design: the clamp's move changes the order of the
@@ -246,3 +249,36 @@ spread with margin. It moves g_n over 0.69 to 1.31 of its nominal, so every code
 checked against latching in the pm bench, and the trim procedure, the register and the
 calibration logic need a fifth trim bit. A 4-bit DAC is enough only if sigma falls to about
 0.9%.
+
+## 7 The design with the tails in the pairs' n-well
+
+The transconductor of this revision (doc/failures.md, section 13) puts the cells' tails in
+the pairs' driven n-well, runs the replica loop at four units of current and area, and
+widens every load and sink source switch eight times. Its untrimmed spread is given in
+Table 10, with run A3 of the design before for comparison.
+
+Table 10. Untrimmed 18 dB gain error at code 8, tt, 27 C, 0.6 V (extracted)
+
+| run | nominal | mean | sigma | lowest | highest |
+|-----|---------|------|-------|--------|---------|
+| A3 | +0.36% | +0.51% | 2.45% | -3.63% | +6.34% |
+| A4 | +0.11% | +0.36% | 1.58% | -3.00% | +4.24% |
+
+The trim point figures of run D2 are given in Table 11.
+
+Table 11. Trim point figures at the five corners (run D2, extracted)
+
+| corner | error at code 8 | step around code 8 | code 15 against code 8 | code 0 against code 8 |
+|--------|------|------|------|------|
+| tt | +0.11% | 0.555% | +4.00% | -4.26% |
+| ss_cold | +0.02% | 0.572% | +4.13% | -4.39% |
+| ff_hot | -0.25% | 0.548% | +3.94% | -4.20% |
+| ss_cold_rlow | -0.61% | 0.573% | +4.14% | -4.39% |
+| ff_hot_rhigh | +0.35% | 0.551% | +3.97% | -4.23% |
+
+Codes 1 and 14 are the last that may be chosen, so the trim takes untrimmed errors from
+about -3.5% to +3.7%. Sample 17 of run A4 (+4.24%) lies beyond it and would end at code 0;
+the other 49 lie within -3.00 and +3.20%. By Section 6 the reach would have to be
+R_down >= 3 x 1.58 + 0.35 + 0.28 = 5.4% and R_up >= 4.74 + 0.61 + 0.28 = 5.6%, against
+about 3.7% and 3.5%, so the spread must still fall to about 0.9% or the reach must grow.
+SPLIT_B2
