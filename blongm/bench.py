@@ -518,7 +518,10 @@ def bench_fbb():
     for setting in SETTINGS:
         for c in range(16):
             b.controls(setting, c)
-            b.tran(0.5e-6, 20e-6)
+            # The inputs are at DC, so the operating point is the state a transient
+            # settles to (outp 0.28728951 V against 0.28728950 V after 20 us at tt,
+            # 18 dB); it costs about half as much as that transient.
+            b.sp.cmd("op")
             volt = {}
 
             def v(net):
