@@ -16,10 +16,10 @@ set MB1              {48       1.00     3}
 set MB2              {16       1.00     1}
 set MCN              {160      1.00     8}
 set MND              {10       2.00     1}
-set MNS              {5.4      2.00     1}
+set MNS              {21.6     2.00     4}
 set MNP              {30       2.00     3}
-set MHR              {9.375    0.50     1}
-set MPR              {72       2.00     3}
+set MHR              {37.5     0.50     1}
+set MPR              {288      2.00     12}
 set MCP              {100      0.50     10}
 set MTE              {6.4      1.00     1}
 set ME1A             {15.4     2.00     1}
@@ -45,6 +45,8 @@ set bus_height  0.5
 set cap_gap     4.0     ;# between the two MIM capacitors (capm.11)
 set res_gap     4.0     ;# deep n-well ring to the resistors; clears the outn stub
 set res_mid     2.0     ;# between the two resistors
+set capw        14.86   ;# MIM cell box, checked against the generator
+set caph        13.4
 set out         build/layout/ota
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
@@ -227,15 +229,17 @@ for {set f 0} {$f < $nfm} {incr f} { lappend list {vbp vbp b} }
 lassign [fingers vdd $list vdd 0] c g s
 lassign [unit XMCP p [list $wm $lm] $c $g $s $x $yP vbp {vdd vbp} {wide 1}] w h
 
+# the replica slice left of MPR: MPR's twelve fingers would push it under the
+# outn capacitor stub, where its three lines find no place
 set x $xA
-lassign [finger $MPR] wr2 lr2 nfr2
-lassign [chain [list [list vhr vh vcm b $nfr2]] 0] c g s
-lassign [unit XMPR p [list $wr2 $lr2] $c $g $s $x $yA vbp {vhr vh}] w h
-set x [expr {$x + $w + 2*$clear}]
-
 lassign [finger $MHR] wr lr nfr
 lassign [chain [list [list vdd vhr vh b $nfr]] 0] c g s
 lassign [unit XMHR p [list $wr $lr] $c $g $s $x $yA vbp {vdd vhr} {wide 1}] w h
+set x [expr {$x + $w + 2*$clear}]
+
+lassign [finger $MPR] wr2 lr2 nfr2
+lassign [chain [list [list vhr vh vcm b $nfr2]] 0] c g s
+lassign [unit XMPR p [list $wr2 $lr2] $c $g $s $x $yA vbp {vhr vh}] w h
 set x [expr {$x + $w + 2*$clear}]
 
 # 1A 2A 2B 1B on a common source: both pairs share one centre
@@ -268,6 +272,10 @@ lassign [chain [list [list vss vh nd b $nfs]] 0] c g s
 lassign [row_size n $ws $ls [llength $g]] w h
 unit XMNS n [list $ws $ls] $c $g $s $x $ybase vss {vss vh} {wide 1}
 set x [expr {$x + $w + $clear + $tap_gap}]
+# the mirror inputs clear of the outn capacitor stub, whose keep lines would
+# leave XMB no place for its three lines
+set xstub [expr {$xA + 2*$capw + $cap_gap - 4.0}]
+if {$x < $xstub + 1.6} { set x [expr {$xstub + 1.6}] }
 
 set vx0 $x
 set x [expr {$x + 0.5 + $clear}]
@@ -294,8 +302,6 @@ set qy1 [expr {max($qy1, $vy1)}]
 
 # Miller capacitors: mirror images about the line between them, top plates
 # facing it, so that outp and outn see the same surroundings.
-set capw 14.86
-set caph 13.4
 set xc1 $xA
 set xc2 [expr {$xc1 + $capw + $cap_gap}]
 set yc  [expr {$qy1 + $well_gap}]

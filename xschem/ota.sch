@@ -135,7 +135,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} -20 340 0 0 {name=l43 lab=nd}
 C {lab_pin.sym} 20 340 0 1 {name=l44 lab=vss}
 T {NMOS reference diode for the sinks MNS and MNP; L = 2 for output resistance.} 90 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MNS W=5.4 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MNS W=21.6 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,9 +144,12 @@ C {lab_pin.sym} 1420 310 0 1 {name=l45 lab=vh}
 C {lab_pin.sym} 1420 370 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1380 340 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 1420 340 0 1 {name=l48 lab=vss}
-T {Sinks 54 nA from vh (W = 5.4): the header loop's reference current, 10% below the} 1490 300 0 0 0.2 0.2 {}
-T {60 nA that railed vh at ss_cold_rlow (46 mV): vh 89 mV there; W 4.8 cut bw at ss_cold to 98 kHz.} 1490 314 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=MHR W=9.375 L=0.5 nf=1 mult=1
+T {Sinks 4 x 54 nA from vh (W = 4 x 5.4): the header loop's reference current, 10% below the} 1490 300 0 0 0.2 0.2 {}
+T {60 nA a share that railed vh at ss_cold_rlow (46 mV): vh 89 mV there; 4.8 a share cut bw at ss_cold to 98 kHz.} 1490 314 0 0 0.2 0.2 {}
+T {Four shares with MHR and MPR: vh's pole is MH's gate over this branch's conductance, about 10 us} 1490 328 0 0 0.2 0.2 {}
+T {at ss_cold_rlow with one share (MHR in deep triode passes a sixth of its gm); vh and MH's current stay.} 1490 342 0 0 0.2 0.2 {}
+T {Keep the 5.4 um fingers: one 21.6 um finger falls in the next model bin and took vh to 48 mV at ss_cold_rlow.} 1490 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=MHR W=37.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -155,8 +158,8 @@ C {lab_pin.sym} 20 530 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 20 590 0 1 {name=l50 lab=vhr}
 C {lab_pin.sym} -20 560 0 0 {name=l51 lab=vh}
 C {lab_pin.sym} 20 560 0 1 {name=l52 lab=vbp}
-T {Header slice, 1/64 of MH; gate and well as MH.} 90 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 560 0 0 {name=MPR W=72 L=2 nf=3 mult=1
+T {Header slice, 4/64 of MH (four shares, see MNS); gate and well as MH.} 90 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 560 0 0 {name=MPR W=288 L=2 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -165,8 +168,8 @@ C {lab_pin.sym} 1420 530 0 1 {name=l53 lab=vhr}
 C {lab_pin.sym} 1420 590 0 1 {name=l54 lab=vh}
 C {lab_pin.sym} 1380 560 0 0 {name=l55 lab=vcm}
 C {lab_pin.sym} 1420 560 0 1 {name=l56 lab=vbp}
-T {PMOS slice, 1/32 of MP1 (72 = 3 x 24), gate at vcm, drain on vh: vh settles where} 1490 520 0 0 0.2 0.2 {}
-T {MHR + MPR carry 57 nA. Small gate: it loads cgmref's vcm node.} 1490 534 0 0 0.2 0.2 {}
+T {PMOS slice, 4/32 of MP1 (288 = 12 x 24), gate at vcm, drain on vh: vh settles where} 1490 520 0 0 0.2 0.2 {}
+T {MHR + MPR carry 4 x 57 nA. Its 576 um2 of gate load cgmref's vcm node.} 1490 534 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MNP W=30 L=2 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
