@@ -79,17 +79,13 @@ set MD3d       {1        0.35   1    pfet_01v8_lvt}
 set MI3tp      {1        0.35   1    pfet_01v8_lvt}
 set MI3tn      {0.5      0.35   1    nfet_01v8_lvt}
 set MKI        {4        1      1    nfet_01v8_lvt}
-set MKM        {4        1      1    nfet_01v8_lvt}
-set MKR        {0.42     1      1    nfet_01v8_lvt}
-set MKS        {0.86     6      1    nfet_01v8_lvt}
-set MKT        {1        1      1    nfet_01v8_lvt}
-set MKD        {30       2      4    pfet_01v8_lvt}
+set MKM        {2        1      1    nfet_01v8_lvt}
+set MKS        {2.84     6      1    nfet_01v8_lvt}
 set MKP        {8        1      1    pfet_01v8_lvt}
 set MKN        {1        1      1    nfet_01v8_lvt}
+set MKV        {24       1      3    nfet_01v8_lvt}
 # MIM capacitors  W (um)  L (um)
-set CKICK      {7.0      7.0}
-set CTAILKICK  {7.0      7.0}
-set CTAILON    {5.0      5.0}
+set CKICK      {9.0      9.0}
 set dummies     1     ;# dummy fingers at each end of a matched row
 set row_width   100.0 ;# widest row of a matched group (um)
 
@@ -458,14 +454,14 @@ proc source_switches {} {
     plan nmos switch_n outer n [list [list XSN [model MS0l] $w $l $c $g $s]] {vss}
 }
 
-# start-up kick
+# start-up kicks; the tail kick has a strip of its own, since kn beside kick coupled into it
 proc kick {} {
-    plan nmos kick_n outer n [list [alone MKI ib kick vss] [alone MKM tailsink kn vss] \
-        [alone MKR tailkick tailon vss] [alone MKS kick vbl vss] \
-        [alone MKT vtail tailkick tailsink] [alone MKN kn kn vss]]
-    plan vdd kick_p outer p [list [alone MKD tailon vtail vdd] [alone MKP kn ib vdd]]
+    plan nmos kick_n outer n [list [alone MKI ib kick vss] [alone MKS kick vbl vss]]
+    plan nmos kick_tail outer n [list [alone MKM vtail kn vss] [alone MKN kn kn vss] \
+        [alone MKV kn vbl vss]]
+    plan vdd kick_p outer p [list [alone MKP kn ib vdd]]
     set caps {}
-    foreach {c top bottom} {CKICK kick vdd CTAILKICK tailkick vdd CTAILON tailon vss} {
+    foreach {c top bottom} {CKICK kick vdd} {
         lassign [size $c] w l
         lappend caps [list X$c $w $l $top $bottom]
     }
@@ -598,7 +594,7 @@ kick
 # (patterns in key order). A region of NMOS whose bulk is not vss takes a
 # deep n-well: {p BULK 1}.
 set order {
-    nmos  {p vss   0}  {trim_n gain_n kick_c kick_n sense* mirror switch_n load*}
+    nmos  {p vss   0}  {trim_n gain_n kick_c kick_n kick_tail sense* mirror switch_n load*}
     vwell {n vwell 0}  {pair3.* pair2.* pair0.* pair1.* replica clamp tail*}
     vdd   {n vdd   0}  {switch_p push kick_p dac* gain_p trim_p}
 }
