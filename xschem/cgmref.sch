@@ -213,7 +213,7 @@ C {lab_pin.sym} 2480 300 0 0 {name=l89 lab=s}
 C {lab_pin.sym} 2520 330 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 2520 300 0 1 {name=l91 lab=vss}
 T {MS1: start-up, W 2/L 0.5, pulls a down while s is high (twice the gate area on a)} 2440 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 1000 0 0 {name=MV1 W=160 L=1 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 1000 0 0 {name=MV1 W=320 L=1 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -221,8 +221,8 @@ C {lab_pin.sym} 2920 970 0 1 {name=l92 lab=vcm}
 C {lab_pin.sym} 2880 1000 0 0 {name=l93 lab=vcm}
 C {lab_pin.sym} 2920 1030 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 2920 1000 0 1 {name=l95 lab=vss}
-T {vcm: self-biased lvt inverter, bulks at the rails, n 160/1, p 152/2 (eight fingers of 20/1 and 19/2); p stronger than in the OTA inverters, so the OTA footer keeps CMFB range at every corner; eight times the current of 20/1 and 19/2 settles vcm, which carries the replica and CMFB gates, by 25 us at ss_cold_rlow} 2840 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 800 0 0 {name=MV2 W=152 L=2 nf=8 mult=1
+T {vcm: self-biased lvt inverter, bulks at the rails, n 320/1, p 304/2 (sixteen fingers of 20/1 and 19/2); p stronger than in the OTA inverters, so the OTA footer keeps CMFB range at every corner; sixteen times the current of 20/1 and 19/2 because the OTA's header gate follows vcm about 18 times over at ss_cold_rlow, so vcm must settle within 0.1 mV (0.31 uA at tt, 4 uA at ff_hot)} 2840 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 800 0 0 {name=MV2 W=304 L=2 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
