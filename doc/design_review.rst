@@ -5,9 +5,11 @@ Design review table
 -------
 
 The table lists each finding of the design review of the plan (R1 to R12), of the review of
-its revision 2 (R13 to R17), of the second review (cases 1 and 2) and of the third review,
-of the corner-closed design at the crossings of process and passives (R18 to R24). Each row gives the
-failing case, its severity, the fix or the reason for none, the test or run that covers it,
+its revision 2 (R13 to R17), of the second review (cases 1 and 2), of the third review, of
+the corner-closed design at the crossings of process and passives (R18 to R24), of the
+fourth review, of the five-corner design (R25 to R32), and of the review of the slow-end
+structure, read on its schematic by a reader who had no part in it (R33 to R37). Each row
+gives the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its result. Severity is *high* where a binding row fails without the fix, *medium* where
 a budget is exceeded but the row can still hold, and *low* where a method or a record is at
 fault.
@@ -19,9 +21,11 @@ All figures are from schematic simulations (ngspice, SKY130 models) unless marke
   the lock: tt, ss_cold, ff_hot, ss_cold_rlow = ss, 0.55 V, 0 C with low R and C, and
   ff_hot_rhigh = ff, 0.55 V, 70 C with high R and C; each bench's figures in
   build/signoff/blongm/spec/BENCH/CORNER/command.log). Figures given as five values are in
-  the order tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh and come from the run of
-  this revision made by ``.ci/run`` on a clean clone (27 min 24 s for the whole of CI);
-  those given as three values come from the three-corner run of the revision before;
+  the order tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh. Those after "This
+  revision" and those of rows R25 to R37 come from the run made by ``.ci/run`` on a clean
+  clone of e2bf4f3 (29 min 4 s for the whole of CI); other five-value figures come from the
+  five-corner run of the revision before (a clean clone of fad90fc), and those given as
+  three values from the three-corner run before that;
 - **ota**, **gmneg**: ``signoff run signoff/ota.toml`` and ``signoff run signoff/gmneg.toml``
   (drawn blocks, extracted);
 - **blocks**: ``make blocks`` (block benches of ``benches/blocks/*.toml``; the five
@@ -52,7 +56,7 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - Common modes follow vcm, a replica trip point; the OTA's current is set by a header from a replica loop and its common mode by a footer, with fixed bulk biases; the transconductor's n-well is driven by its own loop
      - blocks: ota_op, ota_ac, gmneg_rs; signoff: fbb_max, loops, gain_err_18db
-     - Three corners: fbb_max 260.5 / 290.1 / 221.2 mV; loops >= 51.8 deg; gain_err_18db -2.98 to +1.22%. Reopened by R22. Five corners (extracted core): fbb_max 240.6 / 275.0 / 198.5 / 283.1 / 187.5 mV; loops 57.2 / 76.8 / 53.1 / 90.2 / 61.0 deg; gain_err_18db -2.93 to +1.20% at 44 of 45 points, -5.48% at ss_cold_rlow, 0 C, 0.55 V (R19). Open
+     - Three corners: fbb_max 260.5 / 290.1 / 221.2 mV; loops >= 51.8 deg; gain_err_18db -2.98 to +1.22%. Reopened by R22. Five corners (extracted core): fbb_max 240.6 / 275.0 / 198.5 / 283.1 / 187.5 mV; loops 57.2 / 76.8 / 53.1 / 90.2 / 61.0 deg; gain_err_18db -2.93 to +1.20% at 44 of 45 points, -5.48% at ss_cold_rlow, 0 C, 0.55 V (R19). This revision (sign-off run of e2bf4f3, extracted core): fbb_max 240.6 / 275.0 / 198.5 / 283.1 / 187.6 mV; loops 59.7 / 70.0 / 55.2 / 69.4 / 62.1 deg; gain_err_18db -2.45 to +0.90% at all 45 points. Closed
    * - R2
      - S >= 9/A0 = 0.51 at A0 = 25 dB, so the error budget sums to 3.3 to 3.5%
      - high
@@ -64,7 +68,7 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - LSB and nominal code set by R15; a least error at code 0 or 15 is an error
      - pytest: test_trim.py; signoff: ac prints trim_code and the untrimmed error
-     - Tests pass; trimmed codes 7 / 8 / 8 / 9 / 7; untrimmed error at the trim point +0.33 / +0.06 / -0.08 / -0.61 / +0.50% against a reach of about -3.7 to +4.1% (doc/mismatch.md, run D). Reopened by R22 and R23: under mismatch 3 of 8 samples end out of range (R23). Open
+     - Tests pass; trimmed codes 7 / 8 / 8 / 9 / 7; untrimmed error at the trim point +0.33 / +0.06 / -0.08 / -0.61 / +0.50% against a reach of about -3.7 to +4.1% (doc/mismatch.md, run D). Reopened by R22 and R23: under mismatch 3 of 8 samples end out of range (R23). This revision (sign-off run of e2bf4f3, extracted core): trimmed codes 8 / 8 / 8 / 9 / 7; every one of the 16 mismatch runs in range. Closed
    * - R4
      - gm2 <= 0.3 gm1 in the transconductor's loads needs 0.25 V of V_DSsat at 0.6 V
      - medium
@@ -94,13 +98,13 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - Nyquist-aware margin, kicked transients at every other code
      - pytest: test_margin.py; signoff: pm, latch
-     - Three corners: pm 70.3 / 64.1 / 80.9 deg, no latched code. Five corners (extracted core): 71.1 / 64.3 / 80.8 / 62.6 / 84.2 deg, no latched code. Closed
+     - Three corners: pm 70.3 / 64.1 / 80.9 deg, no latched code. Five corners (extracted core): 71.1 / 64.3 / 80.8 / 62.6 / 84.2 deg, no latched code. This revision (sign-off run of e2bf4f3, extracted core): 69.0 / 62.5 / 79.9 / 60.8 / 83.5 deg, no latched code. Closed
    * - R9
      - A trim sweep could see a different die at each code
      - high
      - One ngspice image a sample; the first code is repeated and checked
      - pytest; signoff: gain_err_18db_mismatch
-     - No repeated code moved. A run that reads another run's trim record of the same die measures the held code again and must find the same gain within 1e-4 (doc/failures.md section 12 item 4); none differed. Row gain_err_18db_mismatch: 3 of 8 samples out of trim range (R23). Open
+     - No repeated code moved. A run that reads another run's trim record of the same die measures the held code again and must find the same gain within 1e-4 (doc/failures.md section 12 item 4); none differed. Row gain_err_18db_mismatch: 3 of 8 samples out of trim range (R23). The trim records are gone (R27): each run sweeps its own die in its own image, and the repeated first code is still checked. This revision (sign-off run of e2bf4f3, extracted core): the 16 mismatch runs end at -0.82 to +0.62% after trim. Closed
    * - R10
      - The model's temperature sweep had no temperature in it
      - medium
@@ -120,7 +124,7 @@ Table 1 holds the findings, their fixes and their results.
      - low
      - Areas as budgeted; C_F now 0.25 pF because the OTA's C_gd and drawn wiring lie across it
      - signoff: bw_18db; crossings: cfb_ac
-     - Three corners: bw_18db 125.6 / 104.5 / 122.2 kHz. Reopened by R22. Five corners (extracted core): 127.0 / 105.6 / 123.9 / 137.7 / 84.3 kHz; ff_hot_rhigh is R20, the next issue's work. Open
+     - Three corners: bw_18db 125.6 / 104.5 / 122.2 kHz. Reopened by R22. Five corners (extracted core): 127.0 / 105.6 / 123.9 / 137.7 / 84.3 kHz; ff_hot_rhigh is R20, the next issue's work. This revision (sign-off run of e2bf4f3, extracted core): 125.4 / 101.8 / 124.0 / 133.9 / 84.2 kHz. Open (next issue)
    * - R13
      - S cannot reach 0.3 at gm = 40 uS because g_o grows with width
      - high
@@ -138,13 +142,13 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - Reference core >= 150 um2 a device; nominal g_n between codes 7 and 8; LSB 1.8 to 2.0%
      - blocks: cgmref_op (300 samples), gmneg_gn; gmneg: gmneg_lsb; signoff: gain_err_18db_mismatch
-     - sigma(I_B) 2.51% after the reference's change (3.32% before; 1.3% budgeted); LSB 1.900 / 1.619 / 1.903 / 1.619 / 1.894% (gmneg, extracted; ss_cold and ss_cold_rlow missed); g_n 11.17 and 11.39 uS at codes 7 and 8 (11.25 target); 3 of 8 mismatch samples out of range (R23). Open
+     - sigma(I_B) 2.51% after the reference's change (3.32% before; 1.3% budgeted); LSB 1.900 / 1.619 / 1.903 / 1.619 / 1.894% (gmneg, extracted; ss_cold and ss_cold_rlow missed); g_n 11.17 and 11.39 uS at codes 7 and 8 (11.25 target); 3 of 8 mismatch samples out of range (R23). This revision (sign-off run of e2bf4f3, extracted core): LSB 1.828 / 1.865 / 1.896 / 1.865 / 1.881% (gmneg, extracted), every mismatch run in range; sigma(I_B) not rerun. Closed
    * - R16
      - A 15 kHz CMFB crossover cannot give start-up within 50 us
      - high
      - CMFB on a footer with Miller capacitors; start-up aids in the transconductor; cells switched at their sources
      - signoff: startup, loops
-     - Three corners: 37.4 / 68.4 / 43.9 us. Five corners (extracted core): 32.1 / 77.4 / 44.2 / 112.6 / 27.6 us, the OTA's vh the slowest node at ss_cold; attempts in doc/failures.md section 12 item 7. Open at ss_cold and ss_cold_rlow
+     - Three corners: 37.4 / 68.4 / 43.9 us. Five corners (extracted core): 32.1 / 77.4 / 44.2 / 112.6 / 27.6 us, the OTA's vh the slowest node at ss_cold; attempts in doc/failures.md section 12 item 7. This revision (sign-off run of e2bf4f3, extracted core): 49.3 / 44.9 / 17.3 / 48.9 / 20.9 us (section 13 item 8). Closed
    * - R17
      - Holding I_B and g_n/I_B flat over temperature leaves eps -9.9 to +12.5%
      - high
@@ -168,25 +172,25 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - None in this revision: crest headroom (the PMOS's well toward zero bias at the fast end, a higher density, or the output common mode centred) is the next issue's work
      - signoff: thd_18db at the five corners
-     - -59.8 / -65.0 / -44.8 / -68.2 / -37.7 dB (extracted core); missed at ff_hot_rhigh, in signoff/pending. Open (next issue)
+     - -59.8 / -65.0 / -44.8 / -68.2 / -37.7 dB (extracted core); missed at ff_hot_rhigh, in signoff/pending. This revision (sign-off run of e2bf4f3, extracted core): -58.8 / -63.7 / -44.3 / -66.4 / -37.4 dB. Open (next issue)
    * - R19
      - Gain error after trim fails with slow transistors and low passives: -5.34% at ss, 0 C, 0.55 V, low R and C (code 9); g_n R_S drifts -14.1% there, past the +-4% budget
      - high
      - Three attempts (doc/failures.md section 12 item 1): loads at 12/12 (start-up unsettled after 150 us); loads at 6/6 with the tails in the pair's n-well (-1.65% there, all 45 points met, but start-up at tt 58.0 us, so taken out; its replica loop's -59.5 deg comes from an open-loop pole in the right half-plane that the stab bench assumes away); loads at 6/6 with the tails on vdd (g_n R_S -15.0% there). Route (a), the reference's devices at the pair's body bias, tried in ideal form on the block bench (item 5): drift at tt -1.53 to +0.38%, but -13.3% still at ss_cold_rlow, 0 C, 0.55 V, and its well and I_B sweeps move g_n R_S by up to -37% and -17.4%, beyond the +-2% asked, so it was not built in. Route (b), a replica pair's g_m set against a res_high_po unit, was not built
      - signoff: gain_err_18db, function, model_sweep at ss_cold_rlow; blocks: gmneg_rs with its well-bias and I_B sweeps
-     - gain_err_18db -5.48% at ss_cold_rlow, 0 C, 0.55 V; function -5.48%; model_sweep -5.03% (extracted core); in signoff/pending. Open
+     - gain_err_18db -5.48% at ss_cold_rlow, 0 C, 0.55 V; function -5.48%; model_sweep -5.03% (extracted core); in signoff/pending. This revision (sign-off run of e2bf4f3, extracted core): gain_err_18db -2.00 to +0.88% at ss_cold_rlow's nine points; function -1.92%; model_sweep -2.01% (R25). Closed
    * - R20
      - The band edge falls to 83 to 87 kHz with fast transistors and high passives: C_F is 14% of the capacitance across R_F there
      - high
      - None in this revision: the capacitance budget across R_F at ff_hot_rhigh is the next issue's work
      - signoff: bw_18db at ff_hot_rhigh
-     - 84.3 kHz (extracted core), in signoff/pending. Open (next issue)
+     - 84.3 kHz (extracted core), in signoff/pending. This revision (sign-off run of e2bf4f3, extracted core): 84.2 kHz. Open (next issue)
    * - R21
      - Forward body bias passes 300 mV with slow transistors and low passives: 302.4 mV on the well clamp MWC, 298.5 mV on the OTA's header
      - high
      - The OTA's bulk diodes MCN 160/1 and MCP 100/0.5 (header target restored by MNS 6/2); the clamp MWC 134.4 um in an n-well of its own on vdd, so that no junction of its own is forward biased while it holds vdd - vwell where the 16.8 um clamp did (a wider clamp in the pair's well met 300 mV but took the gain at ss_cold to -3.07 to -3.48%)
      - signoff: fbb_max at the five corners
-     - 240.6 / 275.0 / 198.5 / 283.1 / 187.5 mV (extracted core; the OTA's header the largest at ss_cold_rlow). Closed
+     - 240.6 / 275.0 / 198.5 / 283.1 / 187.5 mV (extracted core; the OTA's header the largest at ss_cold_rlow). This revision (sign-off run of e2bf4f3, extracted core): the same to 0.1 mV. Closed
    * - R22
      - The sign-off corners paired each process with its most favourable passives, so R18 to R21 went unseen and R1, R3, R12 and R14 were marked closed on three corners
      - low
@@ -198,13 +202,91 @@ Table 1 holds the findings, their fixes and their results.
      - high
      - The untrimmed spread split by block and device group (doc/mismatch.md): the transconductor's replica mirror gives 1.54% of gain, the reference's core 0.76%. The reference's core at twice the width and current cut sigma(I_B) from 3.32 to 2.51% (kept). A copy with the replica mirror at 16 times the area cut the full sigma to 1.22% but made the replica loop unstable, and 4 times the area needed a 2.5 pF capacitor on vtail that slowed start-up (not kept). A fifth trim bit at the same step, reaching about +-8.5%, is proposed, not built
      - mismatch: runs A to G; signoff: gain_err_18db_mismatch
-     - sigma of the untrimmed gain 2.05% over 50 samples (run A2) and 2.45% on the present design (run A3, five of 50 beyond the reach of -3.7 to +4.1%); in the sign-off, 3 of 8 samples out of range (+6.3%, +5.7%, -3.6% untrimmed), the other 10 runs -0.95 to +0.68%; in signoff/pending. Open
+     - sigma of the untrimmed gain 2.05% over 50 samples (run A2) and 2.45% on the present design (run A3, five of 50 beyond the reach of -3.7 to +4.1%); in the sign-off, 3 of 8 samples out of range (+6.3%, +5.7%, -3.6% untrimmed), the other 10 runs -0.95 to +0.68%. This revision (sign-off run of e2bf4f3, extracted core): every one of the 16 runs in range, -0.82 to +0.62% after trim; sigma 1.58% over 50 samples (run A4, R26). Row met; the spread is still above what the reach holds at +-3 sigma (R26). Open
    * - R24
      - Input-referred noise passes 40 uV with fast transistors, high passives and 70 C: 40.89 uV
      - medium
      - None in this revision: the noise budget with high R at 70 C is the next issue's work
      - signoff: noise_18db at the five corners
-     - 33.5 / 32.7 / 35.5 / 27.9 / 40.87 uV (schematic row, extracted core); in signoff/pending. Open (next issue)
+     - 33.5 / 32.7 / 35.5 / 27.9 / 40.87 uV (schematic row, extracted core); in signoff/pending. This revision (sign-off run of e2bf4f3, extracted core): 33.3 / 32.8 / 34.9 / 28.0 / 40.04 uV. Open (next issue)
+   * - R25
+     - At ss, 0 C, 0.55 V every regulation loop stood at its rail: header gate 46 mV, tail gate 56 mV, tails at 32 mV of V_SD, the well at its clamp (ss_cold_rlow); gain error after trim -5.48% there
+     - high
+     - Three structures compared on gmneg_rs before one was built (doc/failures.md section 13 item 1, Table 13.1); kept: the tails in the pairs' driven n-well, the replica at four units, the source switches eight times wider, the DAC's bits steered with their gates on the bias line, the OTA's header target 10% lower, the vcm inverter eight times wider (items 1 to 7)
+     - signoff: gain_err_18db, startup at ss_cold and ss_cold_rlow; gmneg: gmneg_lsb; blocks: every control node's distance from its rails
+     - gain_err_18db -2.45 to +0.90% at all 45 points (-5.48% before); startup 49.3 / 44.9 / 17.3 / 48.9 / 20.9 us; gmneg_lsb 1.828 to 1.896%; the header gate settles at 154 mV at ss_cold and 90 mV at ss_cold_rlow, the tail gate at 153 and 122 mV (startup bench). The tails still run at 20 to 30 mV of V_SD at ss, 0 C, 0.55 V and the well reaches its clamp there, so the authority targets are met by the replica's sensing of g_n, not by headroom (R35). Closed for the rows; the headroom targets open
+   * - R26
+     - Seven weak-inversion ratios lie between the reference and the tails: sigma of the untrimmed gain 2.45% (run A3), against the 0.9% that the reach holds at +-3 sigma
+     - high
+     - The replica loop at four units of current and area (doc/failures.md section 13 item 9); its mirror's term fell from 1.54 to 1.01% (doc/mismatch.md, Table 13). A fifth trim bit or a larger reach is not built
+     - mismatch: runs A4 and B2; signoff: gain_err_18db_mismatch
+     - sigma 1.58% over 50 samples (run A4, extracted), -3.00 to +4.24% against a reach of -4.26 to +4.00% at tt, every sample inside it but the highest by 0.02%; 1.62% on the schematic (run B2). In the sign-off the 16 mismatch runs end at -0.82 to +0.62% after trim. Open
+   * - R27
+     - Benches passed trim records to one another through build/trim_records
+     - low
+     - The records removed; each run sweeps its own die in its own image. The CI time was found in two savings that leave every figure unchanged (one ac sweep for gain, operating point and band; pm keeps only what it reads) and in the fbb bench reading operating points instead of transients (doc/failures.md section 13 items 12 and 14)
+     - pytest: test_bench_files.py (a bench writes only in its run folder); CI time
+     - No build/trim_records; test_bench_files.py passes. `.ci/run` on a clean clone of e2bf4f3 with an empty HOME: 29 min 4 s, of which 25.2 min for the rows of signoff/blongm.toml. Closed
+   * - R28
+     - The stab bench assumed no right-half-plane pole in a cut internal loop and read -59.5 deg for a loop that settles
+     - low
+     - Each loop is opened for AC by a series inductor and a capacitor from the load side (or a common-mode choke), the open-loop right-half-plane poles are counted, and the margin is read Nyquist-wise
+     - pytest: test_margin.py (one right-half-plane pole, stable closed and unstable closed); signoff: loops
+     - Tests pass. loops 59.7 / 70.0 / 55.2 / 69.4 / 62.1 deg. Closed
+   * - R29
+     - review_n_cancel 1.3192 at ss_cold_rlow against a floor of 1.317; the function row at ff_hot_rhigh -3.84% at 0 dB with an untraced cause
+     - medium
+     - The function row's cause traced (doc/failures.md section 13 item 12): at 70 C and 0.55 V the 0 dB gain is 3.25% low at 1 kHz, because 0.92 G_F stays uncancelled at the virtual ground against an OTA gain of 27; the band edge costs 0.6% and the crest 0.7% at 18 dB. The fix belongs to the fast end. No change to the reference, so review_n_cancel keeps its figure
+     - signoff: review_n_cancel, function
+     - review_n_cancel 1.341 / 1.327 / 1.363 / 1.319 / 1.370, no margin gained at ss_cold_rlow; function -0.13 / -1.50 / -0.82 / -1.92 / -3.97%, missed at ff_hot_rhigh, in signoff/pending. Open (next issue)
+   * - R30
+     - The gain depends on the source common mode: ss_cold, +10 mV gives -4.93% against -2.93% at vcm
+     - high
+     - A bench moves the source common mode to vcm +-25 mV at every corner (row gain_err_cm). The loop that holds xp + xn at vcm was designed in outline and not built (doc/failures.md section 13 item 11)
+     - signoff: cm (rows gain_err_cm, cm_vf_rail)
+     - gain_err_cm -1.28 / -9.02 / -0.69 / -10.28 / -3.22%, the worst with the source 25 mV above vcm; in signoff/pending. Open
+   * - R31
+     - The CMFB footer rails with the source common mode below vcm at ss: output common mode 113 mV high, vf 4 mV from vdd
+     - high
+     - As R30; not built
+     - signoff: cm (row cm_vf_rail, at least 60 mV)
+     - cm_vf_rail 265.5 / 18.5 / 297.0 / 10.1 / 260.7 mV; with the source 25 mV below vcm the output common mode sits 56.5 mV (ss_cold) and 77.4 mV (ss_cold_rlow) above vcm; in signoff/pending. Open
+   * - R32
+     - A trim code change took 200 to 500 us to settle, while the calibration logic waits 8 ADC samples
+     - high
+     - Every DAC bit keeps its gate on the bias line and two lvt switches steer its current (doc/failures.md section 13 item 5); the datasheet names 250 kS/s as the highest ADC rate during calibration, at which 8 samples last 32 us
+     - signoff: trimstep (row trim_settle, 20 us)
+     - trim_settle 12.7 / 16.4 / 12.5 / 12.5 / 14.0 us (12.5 us is the bench's shortest answer). Closed
+   * - R33
+     - A threshold draw of the always-on source switch MSnl (W 1, L 0.35) moved the replica's copy: +5.54% after trim at ss_cold_rlow, 0 C, 0.55 V in the reader's sample
+     - high
+     - Every load and sink source switch at eight times its width, so each drops about 1 mV there (doc/failures.md section 13 item 4)
+     - mismatch: runs A4 and B2 (the switches fall in the tails' and sinks' groups); signoff: gain_err_18db_mismatch
+     - The reader's sample was not rerun on the changed switches. In the sign-off the 16 mismatch runs end at -0.82 to +0.62% after trim. Closed
+   * - R34
+     - Start-up with mismatch drawn read 53.4 to 53.8 us in the reader's samples, above the 50 us row
+     - high
+     - The start-up changes of doc/failures.md section 13 item 8 (header replica at four shares, tail kick ended by vbl, vcm inverter at sixteen units); the start-up under mismatch is not run by the project
+     - signoff: startup
+     - startup without mismatch 49.3 / 44.9 / 17.3 / 48.9 / 20.9 us after the changes of section 13 item 8; the reader's samples were not rerun, and with 0.7 us of margin at tt a sample may still exceed 50 us. The startup row is met; under mismatch it is open
+   * - R35
+     - Authority short of revision 4: the n-well loop's gain at DC 0.09 at tt; V_DS below 4 U_T on MRM (69 mV), the reference's MN5 and MN6 (78 and 87 mV), MRQ at ff and 70 C (101 mV), the OTA's CMFB tail MTE (21 mV) and header replica MPR (7 mV)
+     - medium
+     - None in this revision. The replica loop senses g_n where the tails run short of headroom; the devices listed are recorded as the targets not met
+     - blocks: V_DS against 4 U_T printed for every current source of the chain
+     - Not rerun after the review. Open
+   * - R36
+     - g_n R_S tracking outside +-2%: -6.3% at ff, 70 C, 0.55 V; -47% with the well moved 150 mV
+     - medium
+     - None in this revision: the trim takes the offset at 27 C and 0.6 V and the whole amplifier's gain error after trim is the row that binds
+     - blocks: gmneg_rs with its well and I_B sweeps; signoff: gain_err_18db
+     - gain_err_18db -2.45 to +0.90% at all 45 points; the tracking itself was not rerun. Open
+   * - R37
+     - sigma of the untrimmed gain 1.81% over 40 samples on the schematic, and the n-well clamp MWC at 302.8 mV of forward bias in 1 of 24 samples
+     - medium
+     - As R26 for the spread; the clamp's forward bias under mismatch has no fix in this revision (fbb_max is judged at the five corners without mismatch)
+     - mismatch: runs A4 and B2; signoff: fbb_max
+     - sigma 1.58% (run A4, extracted) and 1.62% (run B2, schematic); fbb_max 283.1 mV at ss_cold_rlow without mismatch. Open
 
 3 Cases of the second review
 ----------------------------
@@ -230,13 +312,24 @@ footer and resistive common-mode sensing; the transconductor's cells switched at
 tails' and loads' sources, with start-up aids; the three-branch reference with R_S in the K
 device's source and no switch replica; C_F of 0.25 pF with the OTA's C_gd in parallel.
 
-The work on the crossings changed the circuit in three places that no review has read yet,
-each recorded with its measured reason in doc/failures.md, section 12:
+The slow-end structure of doc/failures.md section 13 (the tails in the pairs' driven n-well,
+the replica loop at four units, the load and sink source switches eight times wider, the DAC
+bits steered with their gates on the bias line) was read before it was drawn by one reader
+who had no part in it, given the specification, the plan and the schematic of the whole
+amplifier; R33 to R37 are its findings. The three changes of the crossings work (section 12:
+the reference's core at twice the width and current with its outputs mirrored 1:2, the OTA's
+bulk diodes sized for the I_B of ss_cold_rlow, the n-well clamp MWC in an n-well of its own)
+were part of that schematic.
 
-- the reference's core at twice the width and current, its outputs mirrored 1:2 (R23);
-- the OTA's bulk diodes sized for the I_B of ss_cold_rlow, with the header target raised 5%
-  (R21);
-- the transconductor's n-well clamp MWC in an n-well of its own on vdd, 134.4 um wide (R21).
+The start-up work that followed changed the circuit in three places that no review has read
+yet, each recorded with its measured reason in doc/failures.md, section 13 item 8:
+
+- the OTA's header replica at four shares (MNS, MHR, MPR), vh and the header current
+  unchanged;
+- the transconductor's tail kick sinking vtail from kn until vbl is up, in place of the kick
+  that ended when vtail fell, and a stronger ib kick that ends as vbl arrives;
+- the reference's vcm inverter at sixteen times the unit.
 
 Option (b) of R19, a loop that sets a replica pair's g_m against a res_high_po unit, would
-be an architecture change; it was not built.
+be an architecture change; it was not built. The loop that holds the input common mode
+(R30, R31) would be one too; it was designed in outline and not built.

@@ -41,33 +41,37 @@ Table 1. Results
 
 | figure | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | limit | bench |
 |---|---|---|---|---|---|---|---|
-| trim code | 7 | 8 | 8 | 9 | 7 | 1 to 14 | ac |
-| gain error after trim, 0.55 to 0.65 V and 0 to 70 C | -1.52 to +0.42% | -2.93 to +1.20% | -1.72 to +0.21% | -5.48 to +1.20% (not met) | -2.29 to +0.30% | +-3% | ac |
-| worst gain error, 0/6/12/18 dB from a supply ramp, controls from the logic | -0.35% | -2.93% | -0.81% | -5.48% (not met) | -3.86% (not met) | +-3% | func |
-| -3 dB bandwidth | 127.0 kHz | 105.6 kHz | 123.9 kHz | 137.7 kHz | 84.3 kHz (not met) | >= 100 kHz | ac |
-| THD, 10 kHz, 300 mVpp differential out | -59.8 dB | -65.0 dB | -44.8 dB | -68.2 dB | -37.7 dB (not met) | <= -40 dB | thd |
-| input-referred noise, 1 to 100 kHz | 33.5 uV | 32.7 uV | 35.5 uV | 27.9 uV | 40.9 uV (not met) | <= 40 uV | noise |
-| supply power, worst setting (junction current 1.4 nA) | 4.77 uW | | | | | <= 7.5 uW at tt | power |
-| phase margin, trimmed code +-1, every setting | 71.1 deg | 64.3 deg | 80.8 deg | 62.6 deg | 84.2 deg | >= 55 deg | pm |
+| trim code | 8 | 8 | 8 | 9 | 7 | 1 to 14 | ac |
+| gain error after trim, 0.55 to 0.65 V and 0 to 70 C | -0.81 to +0.71% | -1.58 to +0.90% | -2.04 to -0.05% | -2.00 to +0.88% | -2.45 to +0.06% | +-3% | ac |
+| worst gain error, 0/6/12/18 dB from a supply ramp, controls from the logic | -0.13% | -1.50% | -0.82% | -1.92% | -3.97% (not met) | +-3% | func |
+| -3 dB bandwidth | 125.4 kHz | 101.8 kHz | 124.0 kHz | 133.9 kHz | 84.2 kHz (not met) | >= 100 kHz | ac |
+| THD, 10 kHz, 300 mVpp differential out | -58.8 dB | -63.7 dB | -44.3 dB | -66.4 dB | -37.4 dB (not met) | <= -40 dB | thd |
+| input-referred noise, 1 to 100 kHz | 33.3 uV | 32.8 uV | 34.9 uV | 28.0 uV | 40.04 uV (not met) | <= 40 uV | noise |
+| supply power, worst setting (junction current 1.3 nA) | 5.19 uW | | | | | <= 7.5 uW at tt | power |
+| phase margin, trimmed code +-1, every setting | 69.0 deg | 62.5 deg | 79.9 deg | 60.8 deg | 83.5 deg | >= 55 deg | pm |
 | codes that latch | 0 | 0 | 0 | 0 | 0 | 0 | pm |
-| settling after a 10 us supply ramp | 32.1 us | 77.4 us (not met) | 44.2 us | 112.6 us (not met) | 27.6 us | <= 50 us | startup |
-| largest forward body bias | 241 mV | 275 mV | 198 mV | 283 mV | 188 mV | <= 300 mV | fbb |
-| least internal loop margin | 57.2 deg | 76.8 deg | 53.1 deg | 90.2 deg | 61.0 deg | >= 45 deg | stab |
-| model against transistors, 18 dB at the trimmed code | 0.004 dB | 0.067 dB | 0.003 dB | 0.041 dB | 0.005 dB | <= 0.1 dB | model |
-| model gain error over 0 to 70 C, trimmed | -0.64% | -2.66% | -0.24% | -5.03% (not met) | -2.24% | +-3% | model |
+| settling after a 10 us supply ramp | 49.3 us | 44.9 us | 17.3 us | 48.9 us | 20.9 us | <= 50 us | startup |
+| largest forward body bias | 241 mV | 275 mV | 199 mV | 283 mV | 188 mV | <= 300 mV | fbb |
+| least internal loop margin | 59.7 deg | 70.0 deg | 55.2 deg | 69.4 deg | 62.1 deg | >= 45 deg | stab |
+| model against transistors, 18 dB at the trimmed code | 0.0002 dB | 0.0007 dB | 0.0013 dB | 0.0008 dB | 0.0070 dB | <= 0.1 dB | model |
+| model gain error over 0 to 70 C, trimmed | +0.51% | -1.59% | -0.37% | -2.01% | -2.37% | +-3% | model |
+| gain error after trim, source common mode vcm +-25 mV (project row) | -1.28% | -9.02% (not met) | -0.69% | -10.28% (not met) | -3.22% (not met) | +-3% | cm |
+| CMFB footer gate from its rails, source common mode vcm +-25 mV (project row) | 265 mV | 18 mV (not met) | 297 mV | 10 mV (not met) | 261 mV | >= 60 mV | cm |
+| trim code change to 1% of the final gain (project row) | 12.7 us | 16.4 us | 12.5 us | 12.5 us | 14.0 us | <= 20 us | trimstep |
 | calibration bench failures, unknown outputs after reset | 0, 0 | | | | | 0, 0 | cal |
 | logic setup and hold slack (slow and fast, 5% derate), route violations | 15.22 ns, 0.203 ns, 0 | | | | | >= 0, >= 0, 0 | flow |
 
-Under mismatch (8 samples at tt, 0 and 70 C), samples 1, 5 and 8 end out of trim range with
-the drawn core; the other 10 runs give -0.95 to +0.68%. doc/mismatch.md splits the spread by
-block and device group (`make mismatch`, `make mismatch-split`).
+Under mismatch (8 samples at tt, 0 and 70 C) every run ends in trim range, at -0.82 to
++0.62% after trim. doc/mismatch.md splits the spread by block and device group (`make
+mismatch`, `make mismatch-split`): sigma of the untrimmed gain 1.58% over 50 samples.
 
 `signoff run signoff/blongm.toml` ends **SIGNOFF OPEN**: every row that is not met stands in
 [signoff/pending](signoff/pending). `signoff run signoff/ota.toml` ends SIGNOFF PASS (DRC,
-LVS, the extracted row and two planted faults), and `signoff run signoff/gmneg.toml` passes
-DRC and LVS and ends SIGNOFF OPEN on its LSB row. The four planted faults (deep n-well left
-out, the OTA header's target sink at half width, R_F in another poly, the search keeping
-the last code) are caught.
+LVS, the extracted row and two planted faults) and `signoff run signoff/gmneg.toml` ends
+SIGNOFF PASS (DRC, LVS and the trim step at the five corners). The four planted faults
+(deep n-well left out, the OTA header's target sink at half width, R_F in another poly, the
+search keeping the last code) are caught. `.ci/run` took 29 min 4 s on a clean clone of
+commit e2bf4f3 with an empty HOME.
 
 ## 3 Using it
 
@@ -101,8 +105,8 @@ Table 2. Other make targets
 `.ci/run` installs what the project uses, runs the main job as far as its first figures
 (`make typical TYPICAL_BENCHES=ac`, so that a main command that cannot run in a fresh clone
 fails CI), runs `make test`, then `signoff run` on every configuration in signoff/ and prints
-signoff/pending. On this machine (8 cores) it took 27 min 24 s on a clean clone of this
-revision with an empty HOME.
+signoff/pending. On this machine (8 cores) it took 29 min 4 s on a clean clone of commit
+e2bf4f3 with an empty HOME.
 
 ## 4 Project layout
 

@@ -540,7 +540,7 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
    Cause: the vcm inverter carries a few nA at ss, 0 C and drives about 2.5 pF of gates
    (the header replica, the CMFB pair and the replica pair). Fix: the inverter at eight
    times its width, same ratio (160/1 and 152/2): vcm within 2% by 23 to 26 us at ss.
-8. **Start-up stays above 50 us at ss.** Attempts, each on the startup bench with the
+8. **Start-up stayed above 50 us at ss.** Attempts, each on the startup bench with the
    extracted core, at tt / ss_cold / ss_cold_rlow:
    - T1 with items 3 and 7 and the header target at -20%: 48.9 / 57.4 / 59.0 us (the
      design before: 32.1 / 77.4 / 112.6 us); vwell and vtail settle last at tt;
@@ -563,8 +563,39 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
    after the start of the ramp; vbl then needs about 12 us, because the loads' 650 um2 of
    gate hang on the 1 I_u of the DAC; vtail falls only once vbl is up and overshoots, the
    n-well loop following it; the OTA's CMFB and header settle last, 8 to 11 us after the
-   transconductor, and vh's final approach is slow where MNS leaves saturation. The sign-off
-   run's figures are in item 13; the row stays in signoff/pending.
+   transconductor, and vh's final approach is slow where MNS leaves saturation.
+
+   Three later changes, each on the startup bench with the extracted core, met the row:
+   - *The OTA's header replica at four shares* (MNS 4 x 5.4, MHR 37.5, MPR 288; vh and the
+     header current unchanged). MHR runs in deep triode (2.9 mV of V_SD at ss_cold_rlow), so
+     only about a sixth of its g_m reaches vh, and vh's pole is MH's 2.5 pF gate over about
+     0.25 uS. With four shares the header loop's crossover at ss_cold rises from 23.6 to
+     70 kHz: 66.8 to 56.0 us at ss_cold_rlow and 57.0 to 55.1 us at ss_cold. Eight shares
+     gave 65.3 us, because MPR's gate then slows vcm itself. Faster CMFB variants (the error
+     tail MTE and the error pairs at twice or four times the width, CC1 and CC2 at half
+     area) settled the output common mode by 45.8 us at ss_cold but pushed vh and vtail out
+     at ss_cold_rlow (58 to 60 us); none kept. MNS keeps its 5.4 um fingers: a single
+     21.6 um finger falls in another model bin and set vh to 47.9 mV at ss_cold_rlow.
+   - *The tail kick sinks vtail from kn until vbl is up.* MKT, MKD, MKR and their two
+     capacitors went out; MKM (W 2) sinks vtail from kn and MKV (W 24, gate on vbl) takes
+     kn's current once vbl nears its final value. The ib kick pulls harder and ends as vbl
+     arrives (CKICK 9 x 9 um, MKS W 2.84). Cause, traced on the ss waveforms: the old kick
+     let vtail sit at 290 to 330 mV until vbl came up, then collapse to 69 mV (final 153 mV)
+     under the replica's sink, dragging vwell 27 to 35 mV down, and vwell climbed back at the
+     well loop's pace; and ib's kick lasted until 48 us because MKS drained the kick node
+     slowly. ss_cold 57.0 to 43.8 us, the transconductor's nodes at ss_cold_rlow 48.0 to
+     35.3 us, tt 48.8 to 49.3 us. Sixteen variants were run (kick strengths, a kick from rd,
+     a switch on MWT's source, a hold on satsense); the others were slower at one of the two
+     slow corners.
+   - *The vcm inverter at sixteen times the unit* (320/1 and 304/2). With the two changes
+     above, vh at ss_cold_rlow follows vcm about 18 times over (+14.0 mV against -0.77 mV at
+     45 us), so its 2% band needs vcm within 0.1 mV, and vcm's tail had a time constant of
+     about 5 us. 54.3 to 48.9 us at ss_cold_rlow; power at tt 4.90 to 5.19 uW, the
+     inverter's 4 uA at ff_hot doubled.
+   With the three: 49.3 / 44.9 / 17.3 / 48.9 / 20.9 us at tt / ss_cold / ff_hot /
+   ss_cold_rlow / ff_hot_rhigh (startup bench). The margin is 0.7 us at tt, where the n-well
+   lags vdd by about 180 mV after the ramp and creeps to its final value with a time
+   constant of 15 to 20 us, and 1.1 us at ss_cold_rlow, where vh is last.
 9. **Seven weak-inversion ratios set g_n** (R26). Kept: the replica loop (MRT, MR, MRD,
    MRM, MRP, MRQ, MRL) at four units of current and area, so its mirror poles stay put and
    its area terms halve (+0.32 uW at tt). `make mismatch` (50 samples, tt, extracted,
@@ -610,3 +641,40 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
       and the tone estimator account for 0.01% or less. The fix belongs to the fast end:
       cells and gain switches that are off at ff and 70 C, with the band edge and crest
       headroom.
+13. **The sign-off run of this revision** (`.ci/run` on a clean clone of e2bf4f3 with an
+    empty HOME, 29 min 4 s). signoff/blongm.toml ends SIGNOFF OPEN with 19 of 25 items met,
+    among them gain_err_18db (-2.45 to +0.90% at all 45 points), startup (49.3 / 44.9 /
+    17.3 / 48.9 / 20.9 us at tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh),
+    model_sweep (-2.37 to +0.51%) and gain_err_18db_mismatch (every one of the 16 runs in
+    range, -0.82 to +0.62% after trim). signoff/gmneg.toml ends SIGNOFF PASS with gmneg_lsb
+    1.828 to 1.896%, and signoff/ota.toml SIGNOFF PASS with ota_s 0.340 to 0.398 (limit
+    0.45). Still missed, and in signoff/pending: function, bw_18db, thd_18db and noise_18db
+    at ff_hot_rhigh (the fast end), and the project's rows gain_err_cm and cm_vf_rail at the
+    slow corners (item 11). The untrimmed spread (item 9) is not a row of the sign-off and
+    stays above the 0.9% that the reach holds at +-3 sigma.
+14. **CI time without the trim records** (R27). With every run sweeping its own die, each
+    run of the whole amplifier spends 17 operating points on its trim (about 4 s each at tt
+    with the drawn core, 365 to 670 Newton iterations of dynamic gmin stepping), and the
+    sign-off's 117 runs that trim spend about 130 CPU minutes there (estimated at 4 s an
+    operating point; the CPU time of the whole run was not measured). Three attempts, on the
+    design before the start-up changes of item 8; the solver settings were compared on a
+    plain deck of the whole amplifier (extracted core) at 13 points of a corner (codes 0, 5,
+    8, 11 and 15 at the trim point, code 8 at 0 and 18 dB at the four supply and temperature
+    extremes):
+    - fbb read from an operating point at each setting and code instead of a 20 us
+      transient (its inputs are at DC): outp 0.28728951 V against 0.28728950 V at tt,
+      18 dB, the fbb bench at tt 5 min 44 s to 3 min 42 s with the same 240.61 mV. Kept;
+    - gmin stepping with a factor of 3 or 5, or 20 static steps (tt and ss_cold): the same
+      solutions within 4 uV, and 4968 to 7667 iterations over the 13 points against 5560 at
+      tt and 6340 to 6389 against 6212 at ss_cold; a factor of 100 took more at tt. Not
+      kept;
+    - source stepping alone (gmin stepping off, 20 steps; five corners): a third of the
+      iterations at ss_cold, but at tt, ss_cold_rlow and ff_hot_rhigh it lands on a second solution with
+      the outputs near vdd (outp 0.579 V, outn 0.537 V, xp 0.349 V at tt, 18 dB, code 0).
+      Not kept. The same circuit powered by a 1 ms supply ramp (transient, tt, ss_cold_rlow
+      and ff_hot_rhigh, 18 dB, code 0) ends at the operating point that gmin stepping gives
+      (outp 0.28729, 0.25558 and 0.32168 V), so that ramp did not reach the second
+      solution at those three points.
+    A warm start from the previous code's solution needs nodesets, which ngspice takes only
+    when the deck is parsed again, and a second parse breaks the rule that a trim sweep and
+    its measurement see one mismatch draw (R9); it was not tried.

@@ -43,7 +43,7 @@ Table 1. Runs
 | G | `signoff sim signoff/blongm.toml power --corner tt` and `startup --corner ss_cold`, `--samples 0` | ota and gmneg extracted | 0 |
 | A4 | `make mismatch` on the design of Section 7 (tails in the pairs' n-well, replica at four units, source switches eight times wider) | ota and gmneg extracted | 50 |
 | D2 | `signoff sim benches/mismatch.toml mm_reach --samples 0 -j 5` on the design of Section 7 (five corners) | ota and gmneg extracted | 0 |
-| B2 | `make mismatch-split` on the design of Section 7 | schematic | 50 |
+| B2 | `make mismatch-split` on the design of Section 7 (commit 6ff54e9), groups and parts of Tables 12 and 13 | schematic | 50 |
 
 Runs A to D were made with the cgmref that preceded the change of Section 5.1, and runs A2 and
 G after it. Run A3 is of the present design: the clamp's move changes the order of the
@@ -281,4 +281,59 @@ about -3.5% to +3.7%. Sample 17 of run A4 (+4.24%) lies beyond it and would end 
 the other 49 lie within -3.00 and +3.20%. By Section 6 the reach would have to be
 R_down >= 3 x 1.58 + 0.35 + 0.28 = 5.4% and R_up >= 4.74 + 0.61 + 0.28 = 5.6%, against
 about 3.7% and 3.5%, so the spread must still fall to about 0.9% or the reach must grow.
-SPLIT_B2
+In the sign-off run of this revision (`.ci/run` on a clean clone of e2bf4f3), the 8 samples
+of the mismatch row, each at 0 and 70 C, all end in trim range, at -0.82 to +0.62% after
+trim. The drawn transconductor changed after run A4 (doc/failures.md section 13 item 8),
+so these are not the dies of its samples 1 to 8.
+
+Run B2 splits the spread of this design by device group on the schematic, with the same 50
+seeds as run B. The full run gives sigma 1.62% and mean +0.19% against a nominal of +0.11%
+(lowest -3.12%, highest +4.98%). Its terms are given in Table 12, and the parts of its
+largest groups in Table 13.
+
+Table 12. Terms of the untrimmed gain spread (run B2)
+
+| group | sigma | share | shift of the mean |
+|-------|-------|-------|-------------------|
+| gmneg replica | 1.04% | 0.41 | +0.10% |
+| gmneg DAC | 0.77% | 0.23 | +0.01% |
+| cgmref core | 0.59% | 0.14 | +0.02% |
+| cgmref mirrors | 0.39% | 0.06 | -0.05% |
+| gmneg sinks | 0.32% | 0.04 | -0.02% |
+| gmneg tails | 0.13% | 0.01 | +0.02% |
+| rnet | 0.055% | 0.001 | -0.01% |
+| cgmref R_S | 0.032% | below 0.001 | 0 |
+| ota | 0.023% | below 0.001 | 0 |
+| gmneg pairs | 0.013% | below 0.001 | -0.01% |
+| cgmref start-up, vcm replica | 0.002% | below 0.001 | 0 |
+| cfb | 0 | 0 | 0 |
+
+The root sum of squares of the terms is 1.52% against 1.62% for the full run, and the
+largest difference of one sample from the nominal plus the sum of its group shifts is
+0.54%.
+
+Table 13. Parts of the largest groups (run B2)
+
+| part | devices | sigma |
+|------|---------|-------|
+| gmneg replica mirror | MRD, MRM, MRP, MRQ | 1.01% |
+| gmneg sink diode | MN | 0.71% |
+| cgmref core mirror | MN3, MN4 | 0.48% |
+| cgmref output mirror to gmneg | MN6 | 0.39% |
+| gmneg replica sink | MRL | 0.33% |
+| cgmref gm device | MP1 | 0.31% |
+| gmneg DAC base and bias diode | MB, MD | 0.27% |
+| gmneg replica unit and its tail | MR, MRT | 0.24% |
+| cgmref K devices | MPK1 to MPK4 | 0.15% |
+| gmneg DAC bits | MD0 to MD3 with switches | 0.14% |
+| gmneg cell sinks | ML0a to ML3b | 0.011% |
+| cgmref loop devices | MP0, MNX | 0.008% |
+| gmneg n-well loop | MWT, MWD, MWS, MWM, MWC | 0.002% |
+
+The replica at four units cut its mirror's term from 1.54 to 1.01% and its unit's from 0.68
+to 0.24%. The replica mirror and the sink diode MN now give most of what remains, together
+with the reference's two mirrors. The sink diode's term grew from 0.51 to 0.71% while MN went
+from 3/12 to 6/6 at the same area; the cause of that growth was not traced. To reach a sigma
+of 0.9%, the replica mirror and MN would have to fall to about a third of their terms, which
+by the area law needs about nine times their area, with the current raised to keep their
+poles.
