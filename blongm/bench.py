@@ -281,6 +281,12 @@ class Bench:
         self.sp.cmd(f"setplot {kept[0]}")
         return {n: self.sp.vec(n).real[0] for n in nets}
 
+    def virtual_ground(self):
+        """The virtual ground's DC common mode against vcm, from the kept operating
+        point (second review, case 1)."""
+        v = self.operating_point(("xdut.xp", "xdut.xn", "vcm"))
+        return (v["xdut.xp"] + v["xdut.xn"]) / 2 - v["vcm"]
+
     def save(self, vectors):
         """Keep only these vectors in the analyses that follow (and their scale)."""
         self.sp.cmd("delete all")
@@ -306,9 +312,7 @@ def bench_ac():
     f = b.sp.vec("frequency").real
     h = b.sp.vec("v(outp)") - b.sp.vec("v(outn)")
     b.out("gain_err_pct", (abs(h[at_frequency(f, F_GAIN)]) / 8 - 1) * 100)
-    # the virtual ground's DC common mode against vcm (second review, case 1)
-    v = b.operating_point(("xdut.xp", "xdut.xn", "vcm"))
-    b.out("vx_err_mv", ((v["xdut.xp"] + v["xdut.xn"]) / 2 - v["vcm"]) * 1e3)
+    b.out("vx_err_mv", b.virtual_ground() * 1e3)
     b.out("bw_khz", measure.bandwidth(f, h) / 1e3)
 
 

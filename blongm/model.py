@@ -350,8 +350,7 @@ def bench_model():
         b.supply(v)
         b.controls(18, code_tr)
         b.sp.cmd("op")
-        nodes = {n: b.sp.vec(n).real[0] for n in ("xdut.xp", "xdut.xn", "vcm")}
-        levels[(t, v)] = float((nodes["xdut.xp"] + nodes["xdut.xn"]) / 2 - nodes["vcm"])
+        levels[(t, v)] = float(b.virtual_ground())
         print(f"# virtual ground at {t:g} C, {v:g} V: {levels[(t, v)] * 1e3:+.2f} mV "
               "against vcm", flush=True)
     blocks = block_runs(b.dir, points, levels)

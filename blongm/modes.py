@@ -96,7 +96,8 @@ def bench_cm():
         b.sp.cmd("op")
         nodes = {"vcm": "vcm", "outp": "outp", "outn": "outn", "vf": "xdut.xota.vf",
                  "xp": "xdut.xp", "xn": "xdut.xn"}
-        p = {k: float(b.sp.vec(n).real[0]) for k, n in nodes.items()}
+        values = b.operating_point(nodes.values())
+        p = {k: float(values[n]) for k, n in nodes.items()}
         p["gain"] = b.gain_1k()
         points[offset] = p
         print(f"# source at vcm {offset * 1e3:+.0f} mV: xp/xn common mode "
