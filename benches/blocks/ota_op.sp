@@ -10,9 +10,9 @@ btemp  ut4   0     v=4*8.617333e-5*(temper+273.15)
 
 *---- Common-mode reference ---------------------------------------------------
 * cgmref's replica inverter, diode-connected, bulks at the rails: vcm.
-xrn    vcm   vcm   0     0     sky130_fd_pr__nfet_01v8_lvt  L=1 W=160  nf=8
+xrn    vcm   vcm   0     0     sky130_fd_pr__nfet_01v8_lvt  L=1 W=320  nf=16
 + ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W'
-xrp    vcm   vcm   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  L=2 W=152  nf=8
+xrp    vcm   vcm   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  L=2 W=304  nf=16
 + ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W'
 evcm   vcmb  0     vcm   0     1
 

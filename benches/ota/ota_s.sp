@@ -4,8 +4,8 @@
 *------------------------------------------------------------------------------
 
 *---- Sizes of the vcm replica: the one cgmref gets ---------------------------
-.param wn_replica = 160
-.param wp_replica = 152
+.param wn_replica = 320
+.param wp_replica = 304
 
 *---- Supplies and bias -------------------------------------------------------
 vdd   vdd   0     {vdd}
@@ -13,9 +13,9 @@ iib   ib    0     100n
 
 * vcm from a diode-connected inverter, bulks at the rails; its p side is the
 * stronger on purpose, so that the footer keeps range
-xrn   vcm   vcm   0     0     sky130_fd_pr__nfet_01v8_lvt  w={wn_replica} l=1  nf=8
+xrn   vcm   vcm   0     0     sky130_fd_pr__nfet_01v8_lvt  w={wn_replica} l=1  nf=16
 +     ad={wn_replica*0.29} as={wn_replica*0.29} pd={2*(wn_replica+0.29)} ps={2*(wn_replica+0.29)}
-xrp   vcm   vcm   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w={wp_replica} l=2  nf=8
+xrp   vcm   vcm   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w={wp_replica} l=2  nf=16
 +     ad={wp_replica*0.29} as={wp_replica*0.29} pd={2*(wp_replica+0.29)} ps={2*(wp_replica+0.29)}
 * The replica carries a few nA only: sources and loads hang on a copy.
 evcm  vcmb  0     vcm   0     1
