@@ -565,7 +565,9 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
    n-well loop following it; the OTA's CMFB and header settle last, 8 to 11 us after the
    transconductor, and vh's final approach is slow where MNS leaves saturation.
 
-   Three later changes, each on the startup bench with the extracted core, met the row:
+   Three later changes, each on the startup bench with the extracted core, met the row (the
+   variants not kept were run on the same bench, drawn or with devices repeated in a copy of
+   the extracted netlist):
    - *The OTA's header replica at four shares* (MNS 4 x 5.4, MHR 37.5, MPR 288; vh and the
      header current unchanged). MHR runs in deep triode (2.9 mV of V_SD at ss_cold_rlow), so
      only about a sixth of its g_m reaches vh, and vh's pole is MH's 2.5 pF gate over about
@@ -591,7 +593,9 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
      above, vh at ss_cold_rlow follows vcm about 18 times over (+14.0 mV against -0.77 mV at
      45 us), so its 2% band needs vcm within 0.1 mV, and vcm's tail had a time constant of
      about 5 us. 54.3 to 48.9 us at ss_cold_rlow; power at tt 4.90 to 5.19 uW, the
-     inverter's 4 uA at ff_hot doubled.
+     inverter's 4 uA at ff_hot doubled. The OTA's block benches and its ota_s bench hold a
+     copy of this inverter as their vcm source; the copies were first left at eight units
+     and now follow (ota_s 0.340 to 0.398 at the five corners either way).
    With the three: 49.3 / 44.9 / 17.3 / 48.9 / 20.9 us at tt / ss_cold / ff_hot /
    ss_cold_rlow / ff_hot_rhigh (startup bench). The margin is 0.7 us at tt, where the n-well
    lags vdd by about 180 mV after the ramp and creeps to its final value with a time
@@ -669,8 +673,9 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
       tt and 6340 to 6389 against 6212 at ss_cold; a factor of 100 took more at tt. Not
       kept;
     - source stepping alone (gmin stepping off, 20 steps; five corners): a third of the
-      iterations at ss_cold, but at tt, ss_cold_rlow and ff_hot_rhigh it lands on a second solution with
-      the outputs near vdd (outp 0.579 V, outn 0.537 V, xp 0.349 V at tt, 18 dB, code 0).
+      iterations at ss_cold, but at tt, ss_cold_rlow and ff_hot_rhigh it lands on a
+      second solution with the outputs near vdd (outp 0.579 V, outn 0.537 V, xp 0.349 V at
+      tt, 18 dB, code 0).
       Not kept. The same circuit powered by a 1 ms supply ramp (transient, tt, ss_cold_rlow
       and ff_hot_rhigh, 18 dB, code 0) ends at the operating point that gmin stepping gives
       (outp 0.28729, 0.25558 and 0.32168 V), so that ramp did not reach the second
