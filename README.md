@@ -106,7 +106,10 @@ Table 2. Other make targets
 (`make typical TYPICAL_BENCHES=ac`, so that a main command that cannot run in a fresh clone
 fails CI), runs `make test`, then `signoff run` on every configuration in signoff/ and prints
 signoff/pending. On this machine (8 cores) it took 29 min 4 s on a clean clone of commit
-e2bf4f3 with an empty HOME.
+e2bf4f3 with an empty HOME, and 41 min 4 s on a clean clone of 6851113, which changes no
+figure; every bench of the second run took about 30% longer, the logic flow's too, so the
+machine was slower. The 40 minutes are at risk: about half of the CPU time is the 117
+trim sweeps (doc/failures.md section 13 item 14).
 
 ## 4 Project layout
 

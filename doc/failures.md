@@ -680,6 +680,9 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
       and ff_hot_rhigh, 18 dB, code 0) ends at the operating point that gmin stepping gives
       (outp 0.28729, 0.25558 and 0.32168 V), so that ramp did not reach the second
       solution at those three points.
+    `.ci/run` then took 29 min 4 s (clean clone of e2bf4f3) and 41 min 4 s (clean clone of
+    6851113, the same figures), the second with every bench about 30% slower, the untouched
+    logic flow's too (137 to 215 s). The bound of 40 minutes is not held with margin.
     A warm start from the previous code's solution needs nodesets, which ngspice takes only
     when the deck is parsed again, and a second parse breaks the rule that a trim sweep and
     its measurement see one mismatch draw (R9); it was not tried.
