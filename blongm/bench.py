@@ -496,20 +496,45 @@ def bench_pm():
     b.out("latched_codes", latched)
 
 
+STARTUP_RAMP = 10e-6
+
+
+def startup_run(b, setting):
+    """One start-up transient at a gain setting, the held trim code and the run's
+    point: time and the traces judged (every bias and the output common mode)."""
+    b.controls(setting, b.code)
+    t = b.tran(0.05e-6, 150e-6)
+    traces = {n: b.sp.vec(f"v({n})").real for n in BIASES}
+    traces["output_cm"] = (b.sp.vec("v(outp)").real + b.sp.vec("v(outn)").real) / 2
+    return t, traces
+
+
 def bench_startup():
-    ramp = 10e-6
-    b = Bench("startup", vdd_wave=f"pwl(0 0 {ramp} {os.environ.get('SIGNOFF_VDD')})")
+    b = Bench("startup", vdd_wave=f"pwl(0 0 {STARTUP_RAMP:g} {os.environ.get('SIGNOFF_VDD')})")
     b.trim()
     b.at_run_point()
-    t = b.tran(0.05e-6, 150e-6)
-    times = []
-    sigs = {n: b.sp.vec(f"v({n})").real for n in BIASES}
-    sigs["output_cm"] = (b.sp.vec("v(outp)").real + b.sp.vec("v(outn)").real) / 2
-    for n, y in sigs.items():
-        ts = measure.settle_time(t, y, tol=0.02, t0=0.0, hold=20e-6)
-        print(f"# {n} settles at {ts * 1e6:.2f} us to {y[-1]:.4f} V", flush=True)
-        times.append(ts)
-    b.out("settle_us", measure.extreme(times, "max")[1] * 1e6)
+
+    # each gain setting in turn
+    worst = []
+    for setting in SETTINGS:
+        t, traces = startup_run(b, setting)
+        times = []
+        for n, y in traces.items():
+            ts = measure.settle_time(t, y, tol=0.02, t0=0.0, hold=20e-6)
+            print(f"# {setting} dB: {n} settles at {ts * 1e6:.2f} us to {y[-1]:.4f} V",
+                  flush=True)
+            times.append(ts)
+        last, ts = measure.extreme(times, "max")
+        node = list(traces)[last]
+        print(f"# {setting} dB: {node} last, {ts * 1e6:.2f} us", flush=True)
+        b.out(f"settle_{setting}db_us", ts * 1e6)
+        worst.append((setting, node, ts))
+
+    k, ts = measure.extreme([w[2] for w in worst], "max")
+    setting, node = worst[k][:2]
+    print(f"# worst: {setting} dB, {node} last at {ts * 1e6:.2f} us", flush=True)
+    b.out("settle_worst_setting_db", setting)
+    b.out("settle_us", ts * 1e6)
 
 
 def bench_fbb():
