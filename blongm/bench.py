@@ -497,25 +497,25 @@ def bench_pm():
 
 
 STARTUP_RAMP = 10e-6
+STARTUP_STEP = 0.25e-6
 
 
 def startup_run(b, setting):
     """One start-up transient at a gain setting, the held trim code and the run's
     point: time and the traces judged (every bias and the output common mode)."""
     b.controls(setting, b.code)
-    t = b.tran(0.05e-6, 150e-6)
+    # Steps of 0.25 us read within 0.05 us of 0.05 us steps at ss_cold_rlow, in a
+    # fifth of the time; four settings a run make that matter.
+    t = b.tran(STARTUP_STEP, 150e-6)
     traces = {n: b.sp.vec(f"v({n})").real for n in BIASES}
     traces["output_cm"] = (b.sp.vec("v(outp)").real + b.sp.vec("v(outn)").real) / 2
     return t, traces
 
 
-def bench_startup():
-    b = Bench("startup", vdd_wave=f"pwl(0 0 {STARTUP_RAMP:g} {os.environ.get('SIGNOFF_VDD')})")
-    b.trim()
-    b.at_run_point()
-
-    # each gain setting in turn
-    worst = []
+def startup_settling(b):
+    """Start-up at each gain setting in turn: a list of (setting, last node, its
+    settling time, time, traces), each node judged against its own final value."""
+    runs = []
     for setting in SETTINGS:
         t, traces = startup_run(b, setting)
         times = []
@@ -527,11 +527,19 @@ def bench_startup():
         last, ts = measure.extreme(times, "max")
         node = list(traces)[last]
         print(f"# {setting} dB: {node} last, {ts * 1e6:.2f} us", flush=True)
-        b.out(f"settle_{setting}db_us", ts * 1e6)
-        worst.append((setting, node, ts))
+        runs.append((setting, node, ts, t, traces))
+    return runs
 
-    k, ts = measure.extreme([w[2] for w in worst], "max")
-    setting, node = worst[k][:2]
+
+def bench_startup():
+    b = Bench("startup", vdd_wave=f"pwl(0 0 {STARTUP_RAMP:g} {os.environ.get('SIGNOFF_VDD')})")
+    b.trim()
+    b.at_run_point()
+    runs = startup_settling(b)
+    for setting, node, ts, t, traces in runs:
+        b.out(f"settle_{setting}db_us", ts * 1e6)
+    k, ts = measure.extreme([r[2] for r in runs], "max")
+    setting, node = runs[k][:2]
     print(f"# worst: {setting} dB, {node} last at {ts * 1e6:.2f} us", flush=True)
     b.out("settle_worst_setting_db", setting)
     b.out("settle_us", ts * 1e6)

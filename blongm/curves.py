@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError, measure
-from .bench import BIASES, F_TONE, RATIO, SETTINGS, Bench, command
+from .bench import F_TONE, RATIO, SETTINGS, STARTUP_RAMP, Bench, command, startup_settling
 
 F_LOW, F_HIGH     = 100.0, 10e6          # gain against frequency
 NOISE_LOW         = 100.0                # noise density
@@ -18,7 +18,6 @@ NOISE_SPOTS       = (1e3, 10e3, 100e3)
 TEMPS             = tuple(range(0, 71, 10))
 AMPLITUDES_MVPP   = (50, 100, 150, 200, 300, 400, 500, 600)
 THD_SPOT_MVPP     = 300
-STARTUP_RAMP      = 10e-6
 STARTUP_NETS      = ("vcm", "xdut.ib_ota", "xdut.xota.vf", "xdut.xgm.vwell")
 
 
@@ -177,17 +176,17 @@ def bench_noise_density():
 def bench_startup():
     ramp = f"pwl(0 0 {STARTUP_RAMP:g} {run_supply()})"
     b = trimmed("startup", vdd_wave=ramp)
-    t = b.tran(0.05e-6, 150e-6)
-    nets = {net: b.sp.vec(f"v({net})").real for net in BIASES}
-    traces = {"time_s": t, "vdd": b.sp.vec("v(vdd)").real,
-              "output_cm": (b.sp.vec("v(outp)").real + b.sp.vec("v(outn)").real) / 2}
+
+    # the setting that settles last, as blongm.bench startup judges it
+    runs = startup_settling(b)
+    k, ts = measure.extreme([r[2] for r in runs], "max")
+    setting, node, ts, t, nets = runs[k]
+    vdd = float(run_supply()) * np.clip(t / STARTUP_RAMP, 0.0, 1.0)     # the ramp source
+    traces = {"time_s": t, "vdd": vdd, "output_cm": nets["output_cm"]}
     traces.update({net: nets[net] for net in STARTUP_NETS})
     write_csv(os.path.join(b.dir, "startup.csv"), traces)
-
-    # settling over every bias, as blongm.bench startup judges it
-    times = [measure.settle_time(t, y, tol=0.02, t0=0.0, hold=20e-6)
-             for y in [traces["output_cm"], *nets.values()]]
-    b.out("settle_us", measure.extreme(times, "max")[1] * 1e6)
+    b.out("settle_worst_setting_db", setting)
+    b.out("settle_us", ts * 1e6)
     b.out("output_cm_mv", traces["output_cm"][-1] * 1e3)
 
 

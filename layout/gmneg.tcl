@@ -18,7 +18,7 @@ set MT1        {105      2      14   pfet_01v8_lvt}
 set MT2        {210      2      28   pfet_01v8_lvt}
 set MT3        {420      2      56   pfet_01v8_lvt}
 set MRT        {210      2      28   pfet_01v8_lvt}
-set MWT        {52.5     2      7    pfet_01v8_lvt}
+set MWT        {75       2      10   pfet_01v8_lvt}
 set ML0a       {12.0     6      2    nfet_01v8_lvt}
 set ML0b       {12.0     6      2    nfet_01v8_lvt}
 set ML1a       {6.0      6      1    nfet_01v8_lvt}
@@ -48,7 +48,7 @@ set MRP        {64       2      4    pfet_01v8_lvt}
 set MRQ        {64       2      4    pfet_01v8_lvt}
 set MWD        {20       4      10   nfet_01v8_lvt}
 set MWS        {42       4      21   nfet_01v8_lvt}
-set MWM        {48       2      3    pfet_01v8_lvt}
+set MWM        {68.56    2      4    pfet_01v8_lvt}
 set MWC        {134.4    1      80   pfet_01v8_lvt}
 set MB         {122      8      122  pfet_01v8_lvt}
 set MD         {44       8      44   pfet_01v8_lvt}

@@ -21,14 +21,15 @@ set MNP              {30       2.00     3}
 set MHR              {37.5     0.50     1}
 set MPR              {288      2.00     12}
 set MCP              {100      0.50     10}
-set MTE              {6.4      1.00     1}
-set ME1A             {15.4     2.00     1}
-set ME1B             {15.4     2.00     1}
-set ME2A             {15.4     2.00     1}
-set ME2B             {15.4     2.00     1}
-set MEN1             {3        2.00     1}
-set MEN2             {3        2.00     1}
-set CC               {13       13}            ;# MIM W x L (um)
+set MTE              {12.8     1.00     2}
+set ME1A             {30.8     2.00     2}
+set ME1B             {30.8     2.00     2}
+set ME2A             {30.8     2.00     2}
+set ME2B             {30.8     2.00     2}
+set MEN1             {6        2.00     1}
+set MEN2             {6        2.00     1}
+set CC               {16       16}            ;# MIM W x L (um), vf to each output
+set CS               {14.5     20.3}          ;# MIM W x L (um), across each sense resistor
 set RC               {0.35     2000}          ;# res_high_po W x L (um), each output to cms
 set res_nx           22                         ;# segments of each serpentine
 set rows_n           4                          ;# rows of the NMOS inverters
@@ -45,8 +46,10 @@ set bus_height  0.5
 set cap_gap     4.0     ;# between the two MIM capacitors (capm.11)
 set res_gap     4.0     ;# deep n-well ring to the resistors; clears the outn stub
 set res_mid     2.0     ;# between the two resistors
-set capw        14.86   ;# MIM cell box, checked against the generator
-set caph        13.4
+set capw        17.86   ;# MIM cell boxes, checked against the generator
+set caph        16.4
+set sensew      16.36
+set senseh      20.7
 set out         build/layout/ota
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
@@ -244,7 +247,11 @@ set x [expr {$x + $w + 2*$clear}]
 
 # 1A 2A 2B 1B on a common source: both pairs share one centre
 lassign [finger $ME1A] wi li nfi
-lassign [pad_ends {eb ve vf ve eb} {cms vcm vcm cms} {t b b t} $dummies_cmfb] c g s
+set list {}
+foreach {drain gate side} {eb cms t vf vcm b vf vcm b eb cms t} {
+    for {set f 0} {$f < $nfi} {incr f} { lappend list [list $drain $gate $side] }
+}
+lassign [fingers ve $list [expr {$nfi % 2 ? "eb" : "ve"}] $dummies_cmfb] c g s
 lassign [unit XME p [list $wi $li] $c $g $s $x $yA vbp {eb ve vf}] w h
 
 lassign [outline $names_p [expr {$clear + 0.5}]] px0 py0 px1 py1
@@ -318,7 +325,7 @@ foreach name {XCC1 XCC2} xc [list $xc1 $xc2] {
 }
 set xg [expr {$xc1 + $capw + $cap_gap/2}]
 set ym [expr {$yc + $caph/2}]
-rect metal4 [expr {$xc1 + 13.5}] [expr {$ym-0.5}] [expr {$xc2 + 1.36}] [expr {$ym+0.5}]
+rect metal4 [expr {$xc1 + [lindex $CC 0] + 0.5}] [expr {$ym-0.5}] [expr {$xc2 + 1.36}] [expr {$ym+0.5}]
 rect metal3 [expr {$xg-0.4}] [expr {$ym-0.4}] [expr {$xg+0.4}] [expr {$ym+0.4}]
 rect via3   [expr {$xg-0.2}] [expr {$ym-0.2}] [expr {$xg+0.2}] [expr {$ym+0.2}]
 set xr1 [expr {max($xr1, $xc2 + $capw)}]
@@ -366,6 +373,33 @@ shape outp [expr {$xrp-0.4}] [expr {$yp-0.25}] [expr {$xrp+0.4}] [expr {$yp+0.25
 shape outn [expr {$xrn-0.4}] [expr {$yp-0.25}] [expr {$xrn+0.4}] [expr {$yp+0.25}]
 shape cms  [expr {$xcl-0.3}] [expr {$ys-0.25}] [expr {$xcr+0.3}] [expr {$ys+0.25}]
 set xr1 [expr {max($xr1, $xb + $rw + 0.5)}]
+
+# Sense bypass capacitors over the resistors, mirror images as the resistors
+# are: bottom plates on cms, top plates by metal4 to the output lines
+set ycs [expr {$ytr - 1.5 - $senseh}]
+set xs1 $xa
+set xs2 [expr {$xb + $rw - $sensew}]
+if {$xs2 - ($xs1 + $sensew) < $cap_gap} { error "sense capacitors closer than $cap_gap um" }
+if {$ycs < $ybr} { error "sense capacitors reach below the resistors" }
+foreach name {XCS1 XCS2} xc [list $xs1 $xs2] {
+    box values [q $xc]um [q $ycs]um [q $xc]um [q $ycs]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [lindex $CS 0] l [lindex $CS 1]
+    select cell $name
+    lassign [box values] b0 b1 b2 b3
+    if {abs(($b2 - $b0)*0.005 - $sensew) > 0.006 || abs(($b3 - $b1)*0.005 - $senseh) > 0.006} {
+        error "$name: generator box differs from $sensew x $senseh"
+    }
+    if {$name eq "XCS1"} { sideways }
+    select clear
+}
+set yv  [expr {$yp + 0.45}]
+set yj  [expr {$ycs + $senseh - 2.5}]
+foreach {x xin} [list $xrp [expr {$xs1 + $sensew - 3.0}] $xrn [expr {$xs2 + 3.0}]] {
+    rect metal4 [expr {min($x, $xin) - 0.5}] [expr {$yj - 0.5}] [expr {max($x, $xin) + 0.5}] [expr {$yj + 0.5}]
+    rect metal4 [expr {$x - 0.5}] [expr {$yj - 0.5}] [expr {$x + 0.5}] [expr {$yv + 0.5}]
+    rect metal3 [expr {$x - 0.4}] [expr {$yv - 0.4}] [expr {$x + 0.4}] [expr {$yv + 0.4}]
+    rect via3   [expr {$x - 0.2}] [expr {$yv - 0.2}] [expr {$x + 0.2}] [expr {$yv + 0.2}]
+}
 
 # ---- Substrate ring (vss) ----------------------------------------------------
 set sg [expr {0.7 + 0.6 + $tap_width/2}]
@@ -456,6 +490,11 @@ set stubs [list outp [expr {$xc1 + 4.0}]         [expr {[busy outp] - 0.4}] $yb 
 foreach {n x y0 y1} $stubs {
     stub $n $x $y0 $y1
     foreach d {-0.8 0.8} { lappend verticals [list keep [expr {$x + $d}] [busy outp] $y1] }
+}
+
+# sense capacitors' bottom plates up to the cms strap
+foreach x [list [expr {$xs1 + 3.0}] [expr {$xs2 + $sensew - 3.0}]] {
+    stub cms $x [expr {$ycs + $senseh - 1.0}] [expr {$ys + 0.4}]
 }
 
 # side column of the deep n-well: one set of lines through all three rows

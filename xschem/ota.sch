@@ -192,7 +192,7 @@ C {lab_pin.sym} 1420 780 0 1 {name=l64 lab=vbp}
 T {PMOS bulk bias: diode with gate = drain = bulk. W = 100 (10 x 10), L = 0.5:} 1490 740 0 0 0.2 0.2 {}
 T {0.283 V FBB at ss_cold_rlow (highest I_B), 0.275 V at ss_cold, 0.051 V at ff_hot.} 1490 754 0 0 0.2 0.2 {}
 T {CMFB error amplifier: drives the footer gate vf} 0 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MTE W=6.4 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MTE W=12.8 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -201,9 +201,9 @@ C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=l66 lab=ve}
 C {lab_pin.sym} -20 1200 0 0 {name=l67 lab=ib}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
-T {Error-amplifier tail: mirror of MB0 (W = 6.4), 40 nA x T/300 at every corner,} 90 1160 0 0 0.2 0.2 {}
-T {so the CMFB crossover stays near 30-130 kHz; in triode at ss_cold (ve near vdd).} 90 1174 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=ME1A W=15.4 L=2 nf=1 mult=1
+T {Error-amplifier tail: mirror of MB0 (W = 12.8), 80 nA x T/300 at every corner. At 40 nA the CMFB} 90 1160 0 0 0.2 0.2 {}
+T {crossed at 12.5 kHz at ss_cold, 0 dB, and vf took 56 us to settle; in triode at ss_cold (ve near vdd).} 90 1174 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=ME1A W=30.8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -212,8 +212,8 @@ C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ve}
 C {lab_pin.sym} 1420 1230 0 1 {name=l70 lab=eb}
 C {lab_pin.sym} 1380 1200 0 0 {name=l71 lab=cms}
 C {lab_pin.sym} 1420 1200 0 1 {name=l72 lab=vbp}
-T {Senses the output common mode cms: W = 15.4, L = 2 (1/150 of MP1), 10 nA at tt.} 1490 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1420 0 0 {name=ME1B W=15.4 L=2 nf=1 mult=1
+T {Senses the output common mode cms: W = 30.8 (2 x 15.4), L = 2, 20 nA at tt.} 1490 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1420 0 0 {name=ME1B W=30.8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -223,7 +223,7 @@ C {lab_pin.sym} 20 1450 0 1 {name=l74 lab=eb}
 C {lab_pin.sym} -20 1420 0 0 {name=l75 lab=cms}
 C {lab_pin.sym} 20 1420 0 1 {name=l76 lab=vbp}
 T {Senses outn: copy of ME1A.} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1420 0 0 {name=ME2A W=15.4 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1420 0 0 {name=ME2A W=30.8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1380 1420 0 0 {name=l79 lab=vcm}
 C {lab_pin.sym} 1420 1420 0 1 {name=l80 lab=vbp}
 T {Reference side at vcm: copy of ME1A. Output CM up -> less current in ME1} 1490 1380 0 0 0.2 0.2 {}
 T {-> vf up -> footer on -> output CM down.} 1490 1394 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1640 0 0 {name=ME2B W=15.4 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1640 0 0 {name=ME2B W=30.8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -244,7 +244,7 @@ C {lab_pin.sym} 20 1670 0 1 {name=l82 lab=vf}
 C {lab_pin.sym} -20 1640 0 0 {name=l83 lab=vcm}
 C {lab_pin.sym} 20 1640 0 1 {name=l84 lab=vbp}
 T {Copy of ME2A.} 90 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1640 0 0 {name=MEN1 W=3 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1640 0 0 {name=MEN1 W=6 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -253,8 +253,8 @@ C {lab_pin.sym} 1420 1610 0 1 {name=l85 lab=eb}
 C {lab_pin.sym} 1420 1670 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1380 1640 0 0 {name=l87 lab=eb}
 C {lab_pin.sym} 1420 1640 0 1 {name=l88 lab=vbn}
-T {Mirror diode: W = 3, L = 2, so eb sits near the footer's gate voltage.} 1490 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1860 0 0 {name=MEN2 W=3 L=2 nf=1 mult=1
+T {Mirror diode: W = 6, L = 2, so eb sits near the footer's gate voltage.} 1490 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1860 0 0 {name=MEN2 W=6 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -265,12 +265,13 @@ C {lab_pin.sym} -20 1860 0 0 {name=l91 lab=eb}
 C {lab_pin.sym} 20 1860 0 1 {name=l92 lab=vbn}
 T {Mirror output into vf: copy of MEN1.} 90 1820 0 0 0.2 0.2 {}
 T {CMFB compensation: MIM from vf to each output (bottom plate on the output)} 0 2140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2280 0 0 {name=CC1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2280 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 1 {name=l93 lab=vf}
 C {lab_pin.sym} 0 2310 0 1 {name=l94 lab=outp}
-T {13 x 13 um (about 0.35 pF): CMFB 29 kHz, 66 deg at ss_cold;} 90 2240 0 0 0.2 0.2 {}
+T {16 x 16 um (0.52 pF): with the doubled error current, CMFB 20 kHz, 86 deg at ss_cold, 0 dB, and} 90 2226 0 0 0.2 0.2 {}
+T {182 kHz, 62 deg at ff_hot, where the Miller term sets the crossover;} 90 2240 0 0 0.2 0.2 {}
 T {the two caps see vf as a common node, so differential currents cancel there.} 90 2254 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2280 0 0 {name=CC2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2280 0 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2250 0 1 {name=l95 lab=vf}
 C {lab_pin.sym} 1400 2310 0 1 {name=l96 lab=outn}
 T {Copy of CC1 to outn.} 1490 2240 0 0 0.2 0.2 {}
@@ -286,3 +287,12 @@ C {lab_pin.sym} 700 2570 0 1 {name=l100 lab=outn}
 C {lab_pin.sym} 700 2630 0 1 {name=l101 lab=cms}
 C {lab_pin.sym} 680 2600 0 0 {name=l102 lab=vss}
 T {equal to RCP} 740 2580 0 0 0.2 0.2 {}
+T {Sense bypass: MIM across each sense resistor (top plate on the output), 14.5 x 20.3 um (0.6 pF).} 1400 2440 0 0 0.3 0.3 {}
+T {Its zero cancels the pole of the sense resistors on cms: +7 deg of CMFB margin at ff_hot.} 1400 2480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2600 0 0 {name=CS1 model=cap_mim_m3_1 W=14.5 L=20.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2570 0 1 {name=l103 lab=outp}
+C {lab_pin.sym} 1400 2630 0 1 {name=l104 lab=cms}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2600 0 0 {name=CS2 model=cap_mim_m3_1 W=14.5 L=20.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2570 0 1 {name=l105 lab=outn}
+C {lab_pin.sym} 2100 2630 0 1 {name=l106 lab=cms}
+T {Copy of CS1 to outn.} 2190 2560 0 0 0.2 0.2 {}

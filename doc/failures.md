@@ -686,3 +686,83 @@ corner is what the trim cannot take out (the gain moves by about -S times it).
     A warm start from the previous code's solution needs nodesets, which ngspice takes only
     when the deck is parsed again, and a second parse breaks the rule that a trim sweep and
     its measurement see one mismatch draw (R9); it was not tried.
+
+## 14 Start-up at every gain setting
+
+The start-up bench first ran the 18 dB setting alone. It now runs 0, 6, 12 and 18 dB in
+turn on one die and reports the worst, with its setting and the node that settles last.
+Figures come from `signoff sim signoff/blongm.toml startup` and `stab` with the OTA and the
+transconductor extracted, and, for the variants not kept, from copies of the extracted
+netlists with devices repeated or scaled and ideal capacitors added, run with the bench's
+own code at the production trim's code.
+
+1. **Start-up at 0 dB took longer than 50 us.** At 0 dB the bench read 55.6 us at ss_cold
+   (vf last), 52.9 us at tt (vwell last) and 51.0 us at ss_cold_rlow (vf last), where 18 dB
+   had read 44.9, 49.3 and 48.9 us. Two slow modes are the cause.
+   - At ss the CMFB loop has a DC gain of 17 and crosses over at 12.5 kHz at 0 dB, against
+     50 and 21 kHz at 18 dB (stab bench, ss_cold). At 0 dB the feedback network returns
+     half of the output common mode to the inverters' gates (with the CMFB open, that loop
+     reads L(0) = 10 at 0 dB and 1.9 at 18 dB), so the OTA's common-mode output resistance
+     is lower. The crossover follows the loop gain at ss, so vf's own capacitance, not the
+     Miller term, sets the dominant pole there. vf and the output common mode then close in
+     with a time constant of about 14 us. At ff_hot the crossover is 155 kHz at both
+     settings (55 deg), as a Miller-set pole gives, so a faster error amplifier alone costs
+     margin there.
+   - At tt the pair's n-well approaches its final value with a time constant of about 17 us.
+     With the replica loop closed the well loop's gain is 0.07, so vwell moves at the pace
+     of the well's capacitance against the output conductance of MWM and MWS, and at 0 dB it
+     starts further from its final value.
+
+   Attempts on the CMFB, at ss_cold and 0 dB for start-up and at ff_hot for the CMFB margin:
+   - the error amplifier at twice its current (MTE, ME1A to ME2B, MEN1 and MEN2 at twice
+     their width): 41.3 us, but 32.6 deg at 265 kHz at ff_hot;
+   - the same with 0.3 or 0.6 pF across each sense resistor, whose zero takes out the pole
+     of the sense resistors on cms: 47.4 and 51.7 deg; 0.6 pF alone gives 62.0 deg;
+   - 1.5 times the current with 0.6 pF: 45.5 us, 56.5 deg;
+   - twice the current, 0.6 pF and the Miller capacitors at 1.5 times their area: 44.2 us,
+     61.9 deg. Kept, drawn as MTE W 12.8, ME1A to ME2B W 30.8 (two fingers each), MEN1 and
+     MEN2 W 6, CC1 and CC2 16 x 16 um, and CS1 and CS2 14.5 x 20.3 um over the sense
+     resistors.
+
+   Attempts on the well loop, at tt and 0 dB for start-up, with the stab bench at the five
+   corners:
+   - MWT, MWD, MWS and MWM at twice their current: 38.7 us, but at ss_cold and 0 dB the
+     stab bench read the replica loop with two counterclockwise encirclements and P = 0
+     (-70.8 deg). With vtail held the well loop sits at the edge of its own stability at
+     ss_cold, and its count of encirclements flips between runs;
+   - all four at 1.5 times: 44.5 us, counts consistent at the five corners, but MWT would
+     need 10.5 tail fingers;
+   - MWS and MWM at 10/7, MWT and MWD unchanged: 45.7 us, but the well loop alone came
+     within |1 + L| = 0.013 of -1 at ss_cold (0.152 before), and the stab bench read
+     -65.6 deg at 18 dB there;
+   - MWT and MWM at 10/7 (MWT ten tail fingers, W 75; MWM W 68.56), MWD, MWS and the switch
+     MSwt unchanged: 45.5 us, |1 + L| 0.117 to 0.150 at ss_cold. Kept. MSwt then drops
+     28 mV instead of 22 mV at ss_cold_rlow, and vwell moves by 0.2 mV.
+2. **Four settings made the start-up bench four times longer.** The transient's step of
+   0.05 us set the largest time step. At 0.25 us the bench reads 45.94 us against 45.89 us
+   at ss_cold_rlow and 18 dB, and 44.75 against 44.67 us at 0 dB, in a fifth of the time.
+   Kept.
+3. **One mismatch sample of the sign-off ends out of trim range.** In the sign-off run of this
+   revision, sample 7 of the mismatch row reads -4.27% at code 8 (tt, 27 C, 0.6 V) and ends
+   at code 15 at 0 and 70 C; the other seven end at -0.72 to +0.56% after trim. The changed
+   layouts change the order of the extracted devices, so the samples are other dies than
+   those of the run before, which all ended in range. `make mismatch` on this revision (run
+   A5 of doc/mismatch.md) gives sigma 1.54% and mean -0.11% against 1.58% and +0.36% in run
+   A4, with sample 7 the lowest of the 50 and the only one beyond -3.5%. The cause is the
+   reach of the 4-bit trim against the untrimmed spread (section 13 item 9, R26, R37), not a
+   shift that the start-up change made; a check at tt puts the gain at code 8 at +0.104%
+   before and after it, and a 10 mV threshold draw on MSwt moves it by 0.0002%. The row
+   gain_err_18db_mismatch stands in signoff/pending; no fix has been attempted.
+
+With these changes the sign-off run of this revision reads start-up 44.9 / 45.1 / 17.3 /
+47.0 / 20.9 us at tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh, the worst settings
+being 0, 0, 18, 18 and 18 dB and the last nodes vwell, vf, vbl, vh and vbl. The CMFB margin
+is 64.7 deg at tt and 64.4 deg at ff_hot, and the least internal loop margin 55.6 deg (the
+replica loop at tt, 59.7 deg before). The rows met before stay met except the mismatch row
+of item 3. The band edge at ss_cold falls from 101.8 to 100.3 kHz, 0.3 kHz above its
+limit, the main loop's phase margin at ss_cold_rlow from 60.8 to 58.7 deg, and power at tt
+rises from 5.19 to 5.26 uW. The sense capacitors put 0.3 pF between the outputs; how much of
+the band edge's fall is theirs was not run separately. Of the listed misses,
+THD at ff_hot_rhigh moves from -37.4 to -37.3 dB, the function row from -3.97 to -3.98%,
+gain_err_cm from -10.28 to -10.31% and cm_vf_rail from 10.1 to 10.2 mV; bandwidth at
+ff_hot_rhigh rises from 84.2 to 86.2 kHz and noise stays at 40.04 uV.
