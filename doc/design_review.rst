@@ -8,7 +8,8 @@ The table lists each finding of the design review of the plan (R1 to R12), of th
 its revision 2 (R13 to R17), of the second review (cases 1 and 2), of the third review, of
 the corner-closed design at the crossings of process and passives (R18 to R24), of the
 fourth review, of the five-corner design (R25 to R32), and of the review of the slow-end
-structure, read on its schematic by a reader who had no part in it (R33 to R37). Each row
+structure, read on its schematic by a reader who had no part in it (R33 to R37), and one
+fault found in the design since, start-up at every gain setting (R38). Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its result. Severity is *high* where a binding row fails without the fix, *medium* where
 a budget is exceeded but the row can still hold, and *low* where a method or a record is at
@@ -21,9 +22,11 @@ All figures are from schematic simulations (ngspice, SKY130 models) unless marke
   the lock: tt, ss_cold, ff_hot, ss_cold_rlow = ss, 0.55 V, 0 C with low R and C, and
   ff_hot_rhigh = ff, 0.55 V, 70 C with high R and C; each bench's figures in
   build/signoff/blongm/spec/BENCH/CORNER/command.log). Figures given as five values are in
-  the order tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh. Those after "This
-  revision" and those of rows R25 to R37 come from the run made by ``.ci/run`` on a clean
-  clone of e2bf4f3 (29 min 4 s for the whole of CI); other five-value figures come from the
+  the order tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh. Those of row R38 come from
+  the sign-off run of a21e52a, which starts up at every gain setting. Those after "This
+  revision" in the rows before it and those of rows R25 to R37 come from the run made by
+  ``.ci/run`` on a clean clone of e2bf4f3, the revision before it (29 min 4 s for the whole
+  of CI); other five-value figures come from the
   five-corner run of the revision before (a clean clone of fad90fc), and those given as
   three values from the three-corner run before that;
 - **ota**, **gmneg**: ``signoff run signoff/ota.toml`` and ``signoff run signoff/gmneg.toml``
@@ -287,6 +290,12 @@ Table 1 holds the findings, their fixes and their results.
      - As R26 for the spread; the clamp's forward bias under mismatch has no fix in this revision (fbb_max is judged at the five corners without mismatch)
      - mismatch: runs A4 and B2; signoff: fbb_max
      - sigma 1.58% (run A4, extracted) and 1.62% (run B2, schematic); fbb_max 283.1 mV at ss_cold_rlow without mismatch. Open
+   * - R38
+     - Start-up at 0 dB: 55.6 us at ss_cold, 52.9 us at tt
+     - medium
+     - Faster CMFB; n-well loop at 10/7 current (doc/failures.md section 14)
+     - signoff: startup, every setting
+     - 44.9 / 45.1 / 17.3 / 47.0 / 20.9 us. Closed
 
 3 Cases of the second review
 ----------------------------
@@ -329,6 +338,11 @@ yet, each recorded with its measured reason in doc/failures.md, section 13 item 
 - the transconductor's tail kick sinking vtail from kn until vbl is up, in place of the kick
   that ended when vtail fell, and a stronger ib kick that ends as vbl arrives;
 - the reference's vcm inverter at sixteen times the unit.
+
+The start-up work of R38 (doc/failures.md section 14) resized the OTA's CMFB error
+amplifier and Miller capacitors, added a capacitor across each common-mode sense resistor,
+and widened the transconductor's n-well loop tail copy MWT and push MWM. Blocks and
+structure are those the review read; no review has read these changes.
 
 Option (b) of R19, a loop that sets a replica pair's g_m against a res_high_po unit, would
 be an architecture change; it was not built. The loop that holds the input common mode

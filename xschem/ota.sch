@@ -268,8 +268,8 @@ T {CMFB compensation: MIM from vf to each output (bottom plate on the output)} 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2280 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 1 {name=l93 lab=vf}
 C {lab_pin.sym} 0 2310 0 1 {name=l94 lab=outp}
-T {16 x 16 um (0.52 pF): with the doubled error current, CMFB 20 kHz, 86 deg at ss_cold, 0 dB, and} 90 2226 0 0 0.2 0.2 {}
-T {182 kHz, 62 deg at ff_hot, where the Miller term sets the crossover;} 90 2240 0 0 0.2 0.2 {}
+T {16 x 16 um (0.52 pF): with the doubled error current, CMFB 19 kHz, 88 deg at ss_cold, 0 dB, and} 90 2226 0 0 0.2 0.2 {}
+T {182 kHz, 64 deg at ff_hot, where the Miller term sets the crossover;} 90 2240 0 0 0.2 0.2 {}
 T {the two caps see vf as a common node, so differential currents cancel there.} 90 2254 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2280 0 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2250 0 1 {name=l95 lab=vf}

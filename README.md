@@ -42,28 +42,30 @@ Table 1. Results
 | figure | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | limit | bench |
 |---|---|---|---|---|---|---|---|
 | trim code | 8 | 8 | 8 | 9 | 7 | 1 to 14 | ac |
-| gain error after trim, 0.55 to 0.65 V and 0 to 70 C | -0.81 to +0.71% | -1.58 to +0.90% | -2.04 to -0.05% | -2.00 to +0.88% | -2.45 to +0.06% | +-3% | ac |
-| worst gain error, 0/6/12/18 dB from a supply ramp, controls from the logic | -0.13% | -1.50% | -0.82% | -1.92% | -3.97% (not met) | +-3% | func |
-| -3 dB bandwidth | 125.4 kHz | 101.8 kHz | 124.0 kHz | 133.9 kHz | 84.2 kHz (not met) | >= 100 kHz | ac |
-| THD, 10 kHz, 300 mVpp differential out | -58.8 dB | -63.7 dB | -44.3 dB | -66.4 dB | -37.4 dB (not met) | <= -40 dB | thd |
-| input-referred noise, 1 to 100 kHz | 33.3 uV | 32.8 uV | 34.9 uV | 28.0 uV | 40.04 uV (not met) | <= 40 uV | noise |
-| supply power, worst setting (junction current 1.3 nA) | 5.19 uW | | | | | <= 7.5 uW at tt | power |
-| phase margin, trimmed code +-1, every setting | 69.0 deg | 62.5 deg | 79.9 deg | 60.8 deg | 83.5 deg | >= 55 deg | pm |
+| gain error after trim, 0.55 to 0.65 V and 0 to 70 C | -0.80 to +0.71% | -1.58 to +0.90% | -2.07 to -0.05% | -2.02 to +0.88% | -2.48 to +0.06% | +-3% | ac |
+| worst gain error, 0/6/12/18 dB from a supply ramp, controls from the logic | -0.06% | -1.36% | -0.83% | -1.87% | -3.98% (not met) | +-3% | func |
+| -3 dB bandwidth | 126.3 kHz | 100.3 kHz | 126.8 kHz | 132.0 kHz | 86.2 kHz (not met) | >= 100 kHz | ac |
+| THD, 10 kHz, 300 mVpp differential out | -58.8 dB | -63.5 dB | -44.3 dB | -66.3 dB | -37.3 dB (not met) | <= -40 dB | thd |
+| input-referred noise, 1 to 100 kHz | 33.2 uV | 32.9 uV | 34.8 uV | 28.0 uV | 40.04 uV (not met) | <= 40 uV | noise |
+| supply power, worst setting (junction current 1.3 nA) | 5.26 uW | | | | | <= 7.5 uW at tt | power |
+| phase margin, trimmed code +-1, every setting | 66.7 deg | 59.9 deg | 78.4 deg | 58.7 deg | 81.8 deg | >= 55 deg | pm |
 | codes that latch | 0 | 0 | 0 | 0 | 0 | 0 | pm |
-| settling after a 10 us supply ramp | 49.3 us | 44.9 us | 17.3 us | 48.9 us | 20.9 us | <= 50 us | startup |
-| largest forward body bias | 241 mV | 275 mV | 199 mV | 283 mV | 188 mV | <= 300 mV | fbb |
-| least internal loop margin | 59.7 deg | 70.0 deg | 55.2 deg | 69.4 deg | 62.1 deg | >= 45 deg | stab |
-| model against transistors, 18 dB at the trimmed code | 0.0002 dB | 0.0007 dB | 0.0013 dB | 0.0008 dB | 0.0070 dB | <= 0.1 dB | model |
-| model gain error over 0 to 70 C, trimmed | +0.51% | -1.59% | -0.37% | -2.01% | -2.37% | +-3% | model |
-| gain error after trim, source common mode vcm +-25 mV (project row) | -1.28% | -9.02% (not met) | -0.69% | -10.28% (not met) | -3.22% (not met) | +-3% | cm |
-| CMFB footer gate from its rails, source common mode vcm +-25 mV (project row) | 265 mV | 18 mV (not met) | 297 mV | 10 mV (not met) | 261 mV | >= 60 mV | cm |
-| trim code change to 1% of the final gain (project row) | 12.7 us | 16.4 us | 12.5 us | 12.5 us | 14.0 us | <= 20 us | trimstep |
+| settling after a 10 us supply ramp, worst of the four settings (that setting) | 44.9 us (0 dB) | 45.1 us (0 dB) | 17.3 us (18 dB) | 47.0 us (18 dB) | 20.9 us (18 dB) | <= 50 us | startup |
+| largest forward body bias | 241 mV | 275 mV | 198 mV | 283 mV | 188 mV | <= 300 mV | fbb |
+| least internal loop margin | 55.6 deg | 67.9 deg | 64.4 deg | 66.5 deg | 69.2 deg | >= 45 deg | stab |
+| model against transistors, 18 dB at the trimmed code | 0.0002 dB | 0.0007 dB | 0.0013 dB | 0.0008 dB | 0.0069 dB | <= 0.1 dB | model |
+| model gain error over 0 to 70 C, trimmed | +0.51% | -1.59% | -0.37% | -2.03% | -2.40% | +-3% | model |
+| gain error after trim, source common mode vcm +-25 mV (project row) | -1.28% | -9.01% (not met) | -0.70% | -10.31% (not met) | -3.26% (not met) | +-3% | cm |
+| CMFB footer gate from its rails, source common mode vcm +-25 mV (project row) | 265 mV | 19 mV (not met) | 297 mV | 10 mV (not met) | 261 mV | >= 60 mV | cm |
+| trim code change to 1% of the final gain (project row) | 13.1 us | 17.0 us | 12.5 us | 12.7 us | 14.4 us | <= 20 us | trimstep |
 | calibration bench failures, unknown outputs after reset | 0, 0 | | | | | 0, 0 | cal |
 | logic setup and hold slack (slow and fast, 5% derate), route violations | 15.22 ns, 0.203 ns, 0 | | | | | >= 0, >= 0, 0 | flow |
 
-Under mismatch (8 samples at tt, 0 and 70 C) every run ends in trim range, at -0.82 to
-+0.62% after trim. doc/mismatch.md splits the spread by block and device group (`make
-mismatch`, `make mismatch-split`): sigma of the untrimmed gain 1.58% over 50 samples.
+Under mismatch (8 samples at tt, 0 and 70 C) seven samples end at -0.72 to +0.56% after
+trim. Sample 7 reads -4.27% at code 8 and ends at code 15, out of trim range (not met, in
+signoff/pending). doc/mismatch.md splits the spread by block and device group (`make
+mismatch`, `make mismatch-split`): sigma of the untrimmed gain 1.54% over 50 samples, against
+a 4-bit trim that takes about -3.5 to +3.7%.
 
 `signoff run signoff/blongm.toml` ends **SIGNOFF OPEN**: every row that is not met stands in
 [signoff/pending](signoff/pending). `signoff run signoff/ota.toml` ends SIGNOFF PASS (DRC,

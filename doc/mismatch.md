@@ -42,6 +42,7 @@ Table 1. Runs
 | F | `signoff sim benches/blocks/cgmref.toml cgmref_op cgmref_startup --samples 0 -j 3` (five corners) | schematic | 0 |
 | G | `signoff sim signoff/blongm.toml power --corner tt` and `startup --corner ss_cold`, `--samples 0` | ota and gmneg extracted | 0 |
 | A4 | `make mismatch` on the design of Section 7 (tails in the pairs' n-well, replica at four units, source switches eight times wider) | ota and gmneg extracted | 50 |
+| A5 | `make mismatch` on the start-up change of doc/failures.md section 14 (faster CMFB, n-well loop at 10/7 current), commit a21e52a | ota and gmneg extracted | 50 |
 | D2 | `signoff sim benches/mismatch.toml mm_reach --samples 0 -j 5` on the design of Section 7 (five corners) | ota and gmneg extracted | 0 |
 | B2 | `make mismatch-split` on the design of Section 7 (commit 6ff54e9), groups and parts of Tables 12 and 13 | schematic | 50 |
 
@@ -263,6 +264,7 @@ Table 10. Untrimmed 18 dB gain error at code 8, tt, 27 C, 0.6 V (extracted)
 |-----|---------|------|-------|--------|---------|
 | A3 | +0.36% | +0.51% | 2.45% | -3.63% | +6.34% |
 | A4 | +0.11% | +0.36% | 1.58% | -3.00% | +4.24% |
+| A5 | +0.10% | -0.11% | 1.54% | -4.27% | +3.33% |
 
 The trim point figures of run D2 are given in Table 11.
 
@@ -281,10 +283,13 @@ about -3.5% to +3.7%. Sample 17 of run A4 (+4.24%) lies beyond it and would end 
 the other 49 lie within -3.00 and +3.20%. By Section 6 the reach would have to be
 R_down >= 3 x 1.58 + 0.35 + 0.28 = 5.4% and R_up >= 4.74 + 0.61 + 0.28 = 5.6%, against
 about 3.7% and 3.5%, so the spread must still fall to about 0.9% or the reach must grow.
-In the sign-off run of this revision (`.ci/run` on a clean clone of e2bf4f3), the 8 samples
-of the mismatch row, each at 0 and 70 C, all end in trim range, at -0.82 to +0.62% after
-trim. The drawn transconductor changed after run A4 (doc/failures.md section 13 item 8),
-so these are not the dies of its samples 1 to 8.
+Run A5 draws other dies than run A4, because the start-up change reorders the extracted
+devices. Its spread is the same within the 10% uncertainty of a sigma from 50 samples, and
+its sample 7 (-4.27%) is the only one beyond the reach. Samples 1 to 8 of run A5 are the
+dies of the sign-off's mismatch row (sign-off run of commit a21e52a): seven end at -0.72 to
++0.56% after trim at 0 and 70 C, and sample 7 ends at code 15, out of range, so the row
+stands in signoff/pending. In the sign-off run before (`.ci/run` on a clean clone of
+e2bf4f3) all 8 samples of that revision's dies ended in range.
 
 Run B2 splits the spread of this design by device group on the schematic, with the same 50
 seeds as run B. The full run gives sigma 1.62% and mean +0.19% against a nominal of +0.11%
