@@ -111,6 +111,20 @@ proc pads {kind l nf x y} {
     }
 }
 
+# MIM capacitor of size {W L} at x y, its generator box checked; flipped turns it
+# over left to right, so that the bottom plate's via strip faces the other way
+proc mim {name size x y boxw boxh flipped} {
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [lindex $size 0] l [lindex $size 1]
+    select cell $name
+    lassign [box values] b0 b1 b2 b3
+    if {abs(($b2 - $b0)*0.005 - $boxw) > 0.006 || abs(($b3 - $b1)*0.005 - $boxh) > 0.006} {
+        error "$name: generator box differs from $boxw x $boxh"
+    }
+    if {$flipped} { sideways }
+    select clear
+}
+
 # units of each inverter half in row r of n; the larger rows sit at both ends
 proc share {units r n} {
     set k [expr {$r < ($n + 1) / 2 ? 2*$r : 2*($n - 1 - $r) + 1}]
@@ -312,17 +326,8 @@ set qy1 [expr {max($qy1, $vy1)}]
 set xc1 $xA
 set xc2 [expr {$xc1 + $capw + $cap_gap}]
 set yc  [expr {$qy1 + $well_gap}]
-foreach name {XCC1 XCC2} xc [list $xc1 $xc2] {
-    box values [q $xc]um [q $yc]um [q $xc]um [q $yc]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [lindex $CC 0] l [lindex $CC 1]
-    select cell $name
-    lassign [box values] b0 b1 b2 b3
-    if {abs(($b2 - $b0)*0.005 - $capw) > 0.006 || abs(($b3 - $b1)*0.005 - $caph) > 0.006} {
-        error "$name: generator box differs from $capw x $caph"
-    }
-    if {$name eq "XCC1"} { sideways }
-    select clear
-}
+mim XCC1 $CC $xc1 $yc $capw $caph 1
+mim XCC2 $CC $xc2 $yc $capw $caph 0
 set xg [expr {$xc1 + $capw + $cap_gap/2}]
 set ym [expr {$yc + $caph/2}]
 rect metal4 [expr {$xc1 + [lindex $CC 0] + 0.5}] [expr {$ym-0.5}] [expr {$xc2 + 1.36}] [expr {$ym+0.5}]
@@ -381,17 +386,8 @@ set xs1 $xa
 set xs2 [expr {$xb + $rw - $sensew}]
 if {$xs2 - ($xs1 + $sensew) < $cap_gap} { error "sense capacitors closer than $cap_gap um" }
 if {$ycs < $ybr} { error "sense capacitors reach below the resistors" }
-foreach name {XCS1 XCS2} xc [list $xs1 $xs2] {
-    box values [q $xc]um [q $ycs]um [q $xc]um [q $ycs]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [lindex $CS 0] l [lindex $CS 1]
-    select cell $name
-    lassign [box values] b0 b1 b2 b3
-    if {abs(($b2 - $b0)*0.005 - $sensew) > 0.006 || abs(($b3 - $b1)*0.005 - $senseh) > 0.006} {
-        error "$name: generator box differs from $sensew x $senseh"
-    }
-    if {$name eq "XCS1"} { sideways }
-    select clear
-}
+mim XCS1 $CS $xs1 $ycs $sensew $senseh 1
+mim XCS2 $CS $xs2 $ycs $sensew $senseh 0
 set yv  [expr {$yp + 0.45}]
 set yj  [expr {$ycs + $senseh - 2.5}]
 foreach {x xin} [list $xrp [expr {$xs1 + $sensew - 3.0}] $xrn [expr {$xs2 + 3.0}]] {
