@@ -72,8 +72,9 @@ a 4-bit trim that takes about -3.5 to +3.7%.
 LVS, the extracted row and two planted faults) and `signoff run signoff/gmneg.toml` ends
 SIGNOFF PASS (DRC, LVS and the trim step at the five corners). The four planted faults
 (deep n-well left out, the OTA header's target sink at half width, R_F in another poly, the
-search keeping the last code) are caught. `.ci/run` took 29 min 4 s on a clean clone of
-commit e2bf4f3 with an empty HOME.
+search keeping the last code) are caught. `.ci/run` passed on a clean clone of commit
+b8fdb49 with an empty HOME in 64 min 14 s, beyond the 40 minutes that CI must keep (Section
+3).
 
 ## 3 Using it
 
@@ -107,11 +108,14 @@ Table 2. Other make targets
 `.ci/run` installs what the project uses, runs the main job as far as its first figures
 (`make typical TYPICAL_BENCHES=ac`, so that a main command that cannot run in a fresh clone
 fails CI), runs `make test`, then `signoff run` on every configuration in signoff/ and prints
-signoff/pending. On this machine (8 cores) it took 29 min 4 s on a clean clone of commit
-e2bf4f3 with an empty HOME, and 41 min 4 s on a clean clone of 6851113, which changes no
-figure; every bench of the second run took about 30% longer, the logic flow's too, so the
-machine was slower. The 40 minutes are at risk: about half of the CPU time is the 117
-trim sweeps (doc/failures.md section 13 item 14).
+signoff/pending. On this machine (8 cores) it took 64 min 14 s on a clean clone of commit
+b8fdb49 with an empty HOME, against 29 min 4 s and 41 min 4 s on clean clones of e2bf4f3
+and 6851113 before the start-up change. That change does not add to it: run alone, one
+after the other, the ac bench at tt took 93 s before it and 88 s after, and the start-up
+bench at tt 142 s and 132 s. The logic flow, which no change touched, took 291 s in this CI
+run against 137 and 215 s in the two before. CI is over its 40 minutes, and about half of
+its CPU time is the 117 trim sweeps (doc/failures.md section 13 item 14 and section 14
+item 4).
 
 ## 4 Project layout
 

@@ -766,3 +766,10 @@ the band edge's fall is theirs was not run separately. Of the listed misses,
 THD at ff_hot_rhigh moves from -37.4 to -37.3 dB, the function row from -3.97 to -3.98%,
 gain_err_cm from -10.28 to -10.31% and cm_vf_rail from 10.1 to 10.2 mV; bandwidth at
 ff_hot_rhigh rises from 84.2 to 86.2 kHz and noise stays at 40.04 uV.
+4. **CI took 64 min 14 s** (`.ci/run` on a clean clone of b8fdb49 with an empty HOME, every
+   figure equal to the sign-off run of a21e52a), against 29 min 4 s and 41 min 4 s before
+   the start-up change. Run alone, one after the other on this machine, the ac bench at tt
+   (one point) took 93.4 s on 51b4904 and 87.6 s on this revision, and the start-up bench at
+   tt 142.5 s and 132.1 s, so the change adds no CPU time. The untouched logic flow took
+   291 s in this CI run against 137 and 215 s before. The bound of 40 minutes is not held;
+   no change that shortens CI was made here.
