@@ -27,6 +27,8 @@ TRIM_TEMP, TRIM_VDD = 27.0, 0.6
 F_GAIN = 1e3                      # the trim's and the gain error's frequency
 EMF_THD = 0.300 / 2 / 8           # peak differential EMF for 300 mVpp out at 18 dB
 F_TONE = 10e3
+STARTUP_RAMP = 10e-6              # start-up supply ramp
+STARTUP_STEP = 0.25e-6            # start-up transient step
 
 # Inner nets that the start-up bench watches: every bias of every block (the output
 # common mode is added to them).
@@ -494,10 +496,6 @@ def bench_pm():
                 print(f"# latched: {setting} dB code {c}", flush=True)
     b.out("pm_deg", measure.extreme(margins, "min")[1])
     b.out("latched_codes", latched)
-
-
-STARTUP_RAMP = 10e-6
-STARTUP_STEP = 0.25e-6
 
 
 def startup_run(b, setting):

@@ -179,7 +179,7 @@ def bench_startup():
 
     # the setting that settles last, as blongm.bench startup judges it
     runs = startup_settling(b)
-    k, ts = measure.extreme([r[2] for r in runs], "max")
+    k = measure.extreme([r[2] for r in runs], "max")[0]
     setting, node, ts, t, nets = runs[k]
     vdd = float(run_supply()) * np.clip(t / STARTUP_RAMP, 0.0, 1.0)     # the ramp source
     traces = {"time_s": t, "vdd": vdd, "output_cm": nets["output_cm"]}
