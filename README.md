@@ -61,11 +61,12 @@ Table 1. Results
 | calibration bench failures, unknown outputs after reset | 0, 0 | | | | | 0, 0 | cal |
 | logic setup and hold slack (slow and fast, 5% derate), route violations | 15.22 ns, 0.203 ns, 0 | | | | | >= 0, >= 0, 0 | flow |
 
-Under mismatch (8 samples at tt, 0 and 70 C) seven samples end at -0.72 to +0.56% after
-trim. Sample 7 reads -4.27% at code 8 and ends at code 15, out of trim range (not met, in
-signoff/pending). doc/mismatch.md splits the spread by block and device group (`make
-mismatch`, `make mismatch-split`): sigma of the untrimmed gain 1.54% over 50 samples, against
-a 4-bit trim that takes about -3.5 to +3.7%.
+Under mismatch (8 samples at tt, 0 and 70 C, same sign-off run, extracted core) seven
+samples end at -0.72 to +0.56% after trim. Sample 7 reads -4.27% at code 8 and ends at code
+15, out of trim range (not met, in signoff/pending). Codes 1 to 14 correct untrimmed errors
+of about -3.3 to +3.9% at tt (the trim sweep of that run's ac bench at tt). doc/mismatch.md
+splits the spread by block and device group (`make mismatch`, `make mismatch-split`): sigma
+of the untrimmed gain 1.54% over 50 samples (run A5, extracted core).
 
 `signoff run signoff/blongm.toml` ends **SIGNOFF OPEN**: every row that is not met stands in
 [signoff/pending](signoff/pending). `signoff run signoff/ota.toml` ends SIGNOFF PASS (DRC,
@@ -115,7 +116,7 @@ after the other, the ac bench at tt took 93 s before it and 88 s after, and the 
 bench at tt 142 s and 132 s. The logic flow, which no change touched, took 291 s in this CI
 run against 137 and 215 s in the two before. CI is over its 40 minutes, and about half of
 its CPU time is the 117 trim sweeps (doc/failures.md section 13 item 14 and section 14
-item 4).
+item 5).
 
 ## 4 Project layout
 

@@ -738,11 +738,23 @@ own code at the production trim's code.
    - MWT and MWM at 10/7 (MWT ten tail fingers, W 75; MWM W 68.56), MWD, MWS and the switch
      MSwt unchanged: 45.5 us, |1 + L| 0.117 to 0.150 at ss_cold. Kept. MSwt then drops
      28 mV instead of 22 mV at ss_cold_rlow, and vwell moves by 0.2 mV.
-2. **Four settings made the start-up bench four times longer.** The transient's step of
+2. **The drawn OTA and transconductor did not first follow the new sizes** (`make layout`,
+   `signoff run signoff/ota.toml` and `signoff/gmneg.toml`).
+   - MEN1 and MEN2 at two fingers of 3 um widened the deep n-well's side column, whose
+     lines then took every place over the header slice XMHR ("no place for vh over XMHR").
+     Fix: one finger of 6 um each, the row as wide as before.
+   - The sense capacitors first shorted outp and outn to cms (LVS). Cause: the MIM
+     generator brings the bottom plate up to metal4 in a via strip along one side, and the
+     metal4 jog from XCS1's top plate to the outp line crossed that strip. Fix: XCS1 turned
+     over so that both strips face outward.
+   - MSwt scaled with MWT to 10/7 of a unit needed a finger width unlike the other tail
+     switches (two fingers of 8.57 um) or an odd count (three of 6 um); the PMOS switch
+     array takes even counts of one width. The kept design leaves MSwt at one unit (item 1).
+3. **Four settings made the start-up bench four times longer.** The transient's step of
    0.05 us set the largest time step. At 0.25 us the bench reads 45.94 us against 45.89 us
    at ss_cold_rlow and 18 dB, and 44.75 against 44.67 us at 0 dB, in a fifth of the time.
    Kept.
-3. **One mismatch sample of the sign-off ends out of trim range.** In the sign-off run of this
+4. **One mismatch sample of the sign-off ends out of trim range.** In the sign-off run of this
    revision, sample 7 of the mismatch row reads -4.27% at code 8 (tt, 27 C, 0.6 V) and ends
    at code 15 at 0 and 70 C; the other seven end at -0.72 to +0.56% after trim. The changed
    layouts change the order of the extracted devices, so the samples are other dies than
@@ -759,14 +771,15 @@ With these changes the sign-off run of this revision reads start-up 44.9 / 45.1 
 being 0, 0, 18, 18 and 18 dB and the last nodes vwell, vf, vbl, vh and vbl. The CMFB margin
 is 64.7 deg at tt and 64.4 deg at ff_hot, and the least internal loop margin 55.6 deg (the
 replica loop at tt, 59.7 deg before). The rows met before stay met except the mismatch row
-of item 3. The band edge at ss_cold falls from 101.8 to 100.3 kHz, 0.3 kHz above its
+of item 4. The band edge at ss_cold falls from 101.8 to 100.3 kHz, 0.3 kHz above its
 limit, the main loop's phase margin at ss_cold_rlow from 60.8 to 58.7 deg, and power at tt
 rises from 5.19 to 5.26 uW. The sense capacitors put 0.3 pF between the outputs; how much of
 the band edge's fall is theirs was not run separately. Of the listed misses,
 THD at ff_hot_rhigh moves from -37.4 to -37.3 dB, the function row from -3.97 to -3.98%,
 gain_err_cm from -10.28 to -10.31% and cm_vf_rail from 10.1 to 10.2 mV; bandwidth at
 ff_hot_rhigh rises from 84.2 to 86.2 kHz and noise stays at 40.04 uV.
-4. **CI took 64 min 14 s** (`.ci/run` on a clean clone of b8fdb49 with an empty HOME, every
+
+5. **CI took 64 min 14 s** (`.ci/run` on a clean clone of b8fdb49 with an empty HOME, every
    figure equal to the sign-off run of a21e52a), against 29 min 4 s and 41 min 4 s before
    the start-up change. Run alone, one after the other on this machine, the ac bench at tt
    (one point) took 93.4 s on 51b4904 and 87.6 s on this revision, and the start-up bench at
