@@ -74,7 +74,7 @@ LVS, the extracted row and two planted faults) and `signoff run signoff/gmneg.to
 SIGNOFF PASS (DRC, LVS and the trim step at the five corners). The four planted faults
 (deep n-well left out, the OTA header's target sink at half width, R_F in another poly, the
 search keeping the last code) are caught. `.ci/run` passed on a clean clone of commit
-b8fdb49 with an empty HOME in 64 min 14 s, beyond the 40 minutes that CI must keep (Section
+ed37ab1 with an empty HOME in 56 min 4 s, beyond the 40 minutes that CI must keep (Section
 3).
 
 ## 3 Using it
@@ -109,9 +109,10 @@ Table 2. Other make targets
 `.ci/run` installs what the project uses, runs the main job as far as its first figures
 (`make typical TYPICAL_BENCHES=ac`, so that a main command that cannot run in a fresh clone
 fails CI), runs `make test`, then `signoff run` on every configuration in signoff/ and prints
-signoff/pending. On this machine (8 cores) it took 64 min 14 s on a clean clone of commit
-b8fdb49 with an empty HOME, against 29 min 4 s and 41 min 4 s on clean clones of e2bf4f3
-and 6851113 before the start-up change. That change does not add to it: run alone, one
+signoff/pending. On this machine (8 cores) it took 64 min 14 s and 56 min 4 s on clean
+clones of commits b8fdb49 and ed37ab1 with an empty HOME (the same figures), against
+29 min 4 s and 41 min 4 s on clean clones of e2bf4f3 and 6851113 before the start-up
+change. That change does not add to it: run alone, one
 after the other, the ac bench at tt took 93 s before it and 88 s after, and the start-up
 bench at tt 142 s and 132 s. The logic flow, which no change touched, took 291 s in this CI
 run against 137 and 215 s in the two before. CI is over its 40 minutes, and about half of

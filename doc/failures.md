@@ -784,5 +784,6 @@ ff_hot_rhigh rises from 84.2 to 86.2 kHz and noise stays at 40.04 uV.
    the start-up change. Run alone, one after the other on this machine, the ac bench at tt
    (one point) took 93.4 s on 51b4904 and 87.6 s on this revision, and the start-up bench at
    tt 142.5 s and 132.1 s, so the change adds no CPU time. The untouched logic flow took
-   291 s in this CI run against 137 and 215 s before. The bound of 40 minutes is not held;
-   no change that shortens CI was made here.
+   291 s in this CI run against 137 and 215 s before. A second run on a clean clone of
+   ed37ab1 took 56 min 4 s with the same figures. The bound of 40 minutes is not held; no
+   change that shortens CI was made here.
